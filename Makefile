@@ -1,0 +1,52 @@
+CELLS := boota_amp boota_booster_n boota_booster_p boota_cmfb boota_bias
+CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_125 ff_1v98_m40 ff_1v98_125
+CORNER ?= tt_1v80_27
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+SIM_BENCHES := ac swing settle noise
+MC_SAMPLES ?= 300
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: build schematics sim mc test unit margins switches clean
+
+build: $(NETLISTS) build/seq/boota_sequencer.spice
+
+schematics: $(SCHEMATICS)
+
+xschem/%.sch: cells/%.cir tools/cir2sch.py
+	$(PYTHON) tools/cir2sch.py $< $@
+
+# xschem runs that start together can fail where HOME has no .xschem, so make it first
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/seq/boota_sequencer.v: rtl/boota_sequencer.sv syn/boota_sequencer.ys
+	@mkdir -p $(@D)
+	yosys -q -s syn/boota_sequencer.ys -l build/seq/yosys.log
+
+build/seq/boota_sequencer.spice: build/seq/boota_sequencer.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+sim: build
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) || exit 1; done
+
+mc: build
+	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build unit
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

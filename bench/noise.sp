@@ -1,0 +1,48 @@
+boota input-referred noise from .noise across the differential output, sequencer held in reset
+.include boota_open.spice
+
+vdd vdd 0 {vdd}
+vcm vcm 0 0.8
+vclk clk 0 0
+vrst rst_n 0 0
+vcmi cmi 0 1.2
+
+* differential input with the output servo, which acts only at dc
+vac ac 0 dc 0 ac 1
+einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
+einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
+eservo servo 0 vol='-2000*(v(outp)-v(outn))'
+lservo servo corr 1e12
+cservo corr 0 1
+
+* cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)'
+lcm cmset cmfb 1e12
+
+xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
+
+* next stage on each output: 2 pF, then cf in series with cs
+xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcfp outp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp1 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp2 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcfn outn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn1 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn2 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+rfbp fbp 0 1e12
+rfbn fbn 0 1e12
+
+.control
+op
+* one point at 1 MHz, since meas does not work on noise analysis
+noise v(outp,outn) vac lin 1 1e6 1e6
+setplot noise1
+let vn_1mhz_nv = inoise_spectrum*1e9
+let vout_1mhz_nv = onoise_spectrum*1e9
+echo "vout_1mhz_nv = $&vout_1mhz_nv"
+echo "vn_1mhz_nv = $&vn_1mhz_nv"
+.endc
+.end
