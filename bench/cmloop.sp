@@ -1,5 +1,7 @@
 boota common-mode loop gain, broken between cmfb_out and cmfb_in by double injection
 .include ../spice/boota_core.spice
+.include nodeset_core.spice
+.nodeset v(cmfb_out)=0.69 v(cmfb_in)=0.69
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -1,5 +1,6 @@
 boota settling in a gain-of-2 capacitive amplifier, 10 MHz master clock
 .include boota_open.spice
+.include nodeset_open.spice
 .include stage_switch.spice
 * source stepping brings the sequencer up in its reset state; gmin stepping left a start that the first time step could not leave
 .options reltol=1e-5 method=gear gminsteps=0

@@ -1,5 +1,6 @@
 boota residue stage of gain 2 clocked at 40 MHz, sampling in ph1 and amplifying with the cs plates joined in ph2
 .include boota_open.spice
+.include nodeset_open.spice
 .include stage_switch.spice
 * source stepping brings the sequencer up in its reset state; gmin stepping left a start that the first time step could not leave
 .options reltol=1e-5 method=gear gminsteps=0

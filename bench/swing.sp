@@ -1,5 +1,6 @@
 boota gain over the differential output swing, sequencer held in reset
 .include boota_open.spice
+.include nodeset_open.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
