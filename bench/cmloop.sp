@@ -1,7 +1,7 @@
 boota common-mode loop gain, broken between cmfb_out and cmfb_in by double injection
 .include ../spice/boota_core.spice
 .include nodeset_core.spice
-.nodeset v(cmfb_out)=0.69 v(cmfb_in)=0.69
+.nodeset v(cmfb_out)=0.69 v(cmfb_in)=0.69 v(bnp)=0.93 v(bnn)=0.93 v(bpp)={vdd-1.09} v(bpn)={vdd-1.09}
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

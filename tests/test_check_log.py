@@ -13,7 +13,7 @@ def test_clean_log_passes():
 
 @pytest.mark.parametrize("text, meaning", [
     ("Transient op started\n", "transient one"),
-    ("Warning: gmin stepping failed\n", "did not converge"),
+    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n", "did not converge"),
     ("Error: no such vector as v(x)\n", "error"),
     ("doAnalyses: TRAN:  Timestep too small\n", "timestep"),
     ("", "empty"),
@@ -21,6 +21,11 @@ def test_clean_log_passes():
 def test_failures(text, meaning):
     with pytest.raises(check_log.LogError, match=meaning):
         check_log.check(text)
+
+
+def test_gmin_fallback_that_converges_passes():
+    check_log.check("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                    "Note: True gmin stepping completed\nNo. of Data Rows : 1\n")
 
 
 def test_missing_log(tmp_path):

@@ -6,10 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-# an operating point that ngspice could not find directly leaves latches and the cmfb charge undefined
+# an operating point that ngspice could not find directly leaves latches and the cmfb charge undefined;
+# a failed gmin stepping is not a failure when the next method converges, but source stepping is the last
 FAILURES = [
     (re.compile(r"transient op", re.I), "the operating point fell back to a transient one"),
-    (re.compile(r"gmin stepping failed|source stepping failed", re.I), "the operating point did not converge"),
+    (re.compile(r"source stepping failed", re.I), "the operating point did not converge"),
     (re.compile(r"timestep too small", re.I), "the transient stopped: timestep too small"),
     (re.compile(r"^\s*error\b", re.I | re.M), "ngspice reported an error"),
     (re.compile(r"singular matrix", re.I), "the matrix is singular"),
