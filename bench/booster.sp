@@ -18,7 +18,9 @@ lservo servo corr 1e12
 cservo corr 0 1
 
 * cm servo on the sensing side, as in the ac testbench
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)'
+* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+vbnref vbnref 0 0.7
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
 lcm cmset cmfb 1e12
 
 * middlebrook injection at each booster: vinj from the booster output to the cascode gate
@@ -51,6 +53,11 @@ rfbp fbp 0 1e12
 rfbn fbn 0 1e12
 
 .control
+* vbnref from a first operating point
+op
+let vbn_op = v(vbn)
+alter vbnref dc = $&vbn_op
+
 op
 let vocm = 0.5*(v(outp)+v(outn))
 echo "vocm_v = $&vocm"

@@ -17,7 +17,9 @@ lservo servo corr 1e12
 cservo corr 0 1
 
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)'
+* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+vbnref vbnref 0 0.7
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -37,6 +39,11 @@ rfbp fbp 0 1e12
 rfbn fbn 0 1e12
 
 .control
+* vbnref from a first operating point
+op
+let vbn_op = v(vbn)
+alter vbnref dc = $&vbn_op
+
 op
 * one point at 1 MHz, since meas does not work on noise analysis
 noise v(outp,outn) vac lin 1 1e6 1e6

@@ -21,7 +21,9 @@ rsp srcp_ideal srcp 1k
 rsn srcn_ideal srcn 1k
 
 * cm preset: the servo sets the refreshed charge through the operating point and holds no charge after it
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)'
+* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+vbnref vbnref 0 0.7
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 sump sumn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -46,6 +48,11 @@ xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40
 
 .control
+* vbnref from a first operating point
+op
+let vbn_op = v(vbn)
+alter vbnref dc = $&vbn_op
+
 save v(outp) v(outn) v(vid) v(ph2) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(cmfb) v(vbn) i(vdd)
 tran 0.1n 3060n 0 0.5n
 let vod = v(outp)-v(outn)

@@ -18,7 +18,9 @@ lservo servo corr 1e12
 cservo corr 0 1
 
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn)'
+* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+vbnref vbnref 0 0.7
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -38,6 +40,11 @@ rfbp fbp 0 1e12
 rfbn fbn 0 1e12
 
 .control
+* vbnref from a first operating point
+op
+let vbn_op = v(vbn)
+alter vbnref dc = $&vbn_op
+
 let gains = vector(7)
 let levels = vector(7)
 let index = 0
@@ -46,6 +53,10 @@ foreach level 0 0.35 -0.35 0.5 -0.5 0.7 -0.7
   op
   let vod = v(outp)-v(outn)
   echo "swing point $level: vod $&vod"
+  if $level = 0
+    let vocm = 0.5*(v(outp)+v(outn))
+    echo "vocm_v = $&vocm"
+  end
   ac lin 1 10 10
   let gain = db((v(outp)-v(outn))/v(ac))
   let gains[index] = gain[0]
