@@ -67,12 +67,13 @@ alter vinj_np acmag=1
 alter iinj_np acmag=0
 ac dec 20 1e3 3e9
 let tv = -v(y_np)/v(x_np)
+set tvplot = $curplot
 alter vinj_np acmag=0
 alter iinj_np acmag=1
 ac dec 20 1e3 3e9
 alter iinj_np acmag=0
 let ti = i(vinj_np)/(1 - i(vinj_np))
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugb_np when loop_db=0
@@ -89,12 +90,13 @@ alter vinj_nn acmag=1
 alter iinj_nn acmag=0
 ac dec 20 1e3 3e9
 let tv = -v(y_nn)/v(x_nn)
+set tvplot = $curplot
 alter vinj_nn acmag=0
 alter iinj_nn acmag=1
 ac dec 20 1e3 3e9
 alter iinj_nn acmag=0
 let ti = i(vinj_nn)/(1 - i(vinj_nn))
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugb_nn when loop_db=0
@@ -111,12 +113,13 @@ alter vinj_pp acmag=1
 alter iinj_pp acmag=0
 ac dec 20 1e3 3e9
 let tv = -v(y_pp)/v(x_pp)
+set tvplot = $curplot
 alter vinj_pp acmag=0
 alter iinj_pp acmag=1
 ac dec 20 1e3 3e9
 alter iinj_pp acmag=0
 let ti = i(vinj_pp)/(1 - i(vinj_pp))
-let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugb_pp when loop_db=0
@@ -133,12 +136,13 @@ alter vinj_pn acmag=1
 alter iinj_pn acmag=0
 ac dec 20 1e3 3e9
 let tv = -v(y_pn)/v(x_pn)
+set tvplot = $curplot
 alter vinj_pn acmag=0
 alter iinj_pn acmag=1
 ac dec 20 1e3 3e9
 alter iinj_pn acmag=0
 let ti = i(vinj_pn)/(1 - i(vinj_pn))
-let loop = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac ugb_pn when loop_db=0

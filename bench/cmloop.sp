@@ -60,13 +60,14 @@ alter vinj acmag=1
 alter iinj acmag=0
 ac dec 20 10 3e9
 let tv = -v(cmfb_out)/v(cmfb_in)
+set tvplot = $curplot
 
 * current injection
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 20 10 3e9
 let ti = i(vinj)/(1 - i(vinj))
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 meas ac loop_dc_db find loop_db at=10

@@ -47,7 +47,8 @@ alter vbnref dc = $&vbn_op
 op
 * one point at 1 MHz, since meas does not work on noise analysis
 noise v(outp,outn) vac lin 1 1e6 1e6
-setplot noise1
+* the noise run leaves its spectra in the plot before the current one
+setplot previous
 let vn_1mhz_nv = inoise_spectrum*1e9
 let vout_1mhz_nv = onoise_spectrum*1e9
 echo "vout_1mhz_nv = $&vout_1mhz_nv"

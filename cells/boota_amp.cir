@@ -5,8 +5,8 @@ xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ; matched to xm1
 * tail
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ; 200 uA at the 2 uA/um sink density
 * pmos sources
-xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=20 ; 260 uA, 1.3 times the tail, 400 um2 for offset
-xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=20 ; matched to xm4
+xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=430 l=1 nf=20 ; 260 uA, 1.3 times the tail, 7% over the bias ratio for its 0.2 V drain level
+xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=430 l=1 nf=20 ; matched to xm4
 * pmos cascodes, source-tied wells
 xm6 outp gpcp foldp foldp sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ; 160 uA at 8 uA/um, short l so its gate stays above 0.25 V at ss cold
 xm7 outn gpcn foldn foldn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ; matched to xm6

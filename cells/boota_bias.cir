@@ -21,7 +21,7 @@ xmrncas nrtop vcn vrefn vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ; cascode at 
 xmrnload nrtop nrtop vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ; diode top, passes the replica current
 * p replica of the output stack
 xmrp vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ; source at the amp's 0.65 uA/um and length
-xmrpcas prbot vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 nf=1 ; cascode at the amp's 8 uA/um, source-tied well like the amp
+xmrpcas prbot vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ; cascode at the amp's 8 uA/um, source-tied well like the amp
 xmrpload prbot prbot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ; diode bottom, passes the replica current
 * wire loads
 cwvbn vbn vss 30f ; estimated wire load, runs to every sink

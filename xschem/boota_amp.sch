@@ -47,13 +47,13 @@ C {lab_pin.sym} 1580 120 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 1620 150 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1620 120 0 0 {name=l12 lab=vss}
 T {200 uA at the 2 uA/um sink density} 1690 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=m4 W=400 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=m4 W=430 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 150 0 0 {name=l13 lab=foldp}
 C {lab_pin.sym} 2280 120 0 1 {name=l14 lab=vbp}
 C {lab_pin.sym} 2320 90 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 2320 120 0 0 {name=l16 lab=vdd}
-T {260 uA, 1.3 times the tail, 400 um2 for offset} 2390 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=m5 W=400 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+T {260 uA, 1.3 times the tail, 7% over the bias ratio for its 0.2 V drain level} 2390 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=m5 W=430 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=foldn}
 C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 220 310 0 0 {name=l19 lab=vdd}

@@ -115,7 +115,7 @@ C {lab_pin.sym} 2280 780 0 1 {name=l61 lab=vbp}
 C {lab_pin.sym} 2320 750 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2320 780 0 0 {name=l63 lab=vdd}
 T {source at the amp's 0.65 uA/um and length} 2390 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=mrpcas W=3.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=mrpcas W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l64 lab=prbot}
 C {lab_pin.sym} 180 1000 0 1 {name=l65 lab=vcp}
 C {lab_pin.sym} 220 970 0 0 {name=l66 lab=vrefp}
