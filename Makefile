@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS := boota_amp boota_booster_n boota_booster_p boota_cmfb boota_bias
 CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_125 ff_1v98_m40 ff_1v98_125
 CORNER ?= tt_1v80_27
@@ -13,7 +16,7 @@ SIM_BENCHES := ac swing settle noise
 MC_SAMPLES ?= 300
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build schematics sim mc test unit margins switches clean
+.PHONY: build schematics sim mc test unit margins switches cmcheck clean
 
 build: $(NETLISTS) build/seq/boota_sequencer.spice
 
@@ -41,6 +44,19 @@ sim: build
 
 mc: build
 	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
+
+# project decks that hold no row, at the six 1.62 V cases and at ss_1v62_m40
+CASES_1V62 := tt_1v62_m40,tt_1v62_125,ss_1v62_m40,ss_1v62_125,ff_1v62_m40,ff_1v62_125
+
+margins: build
+	signoff sim bench/project.toml margins --corner $(CASES_1V62) | tee build/margins.txt
+
+switches: build
+	signoff sim bench/project.toml switches --corner ss_1v62_m40 | tee build/switches.txt
+
+cmcheck: build
+	signoff sim bench/project.toml cm_clocked --corner $(CASES_1V62) | tee build/cm_clocked.txt
+	signoff sim bench/project.toml reset_release --corner tt_1v62_m40 | tee build/reset_release.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -19,7 +19,11 @@ cservo corr 0 1
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
 * the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
+* the noise analysis sets the circuit up again without the starting guesses, so the servo's result is held
+* by vcmhold for it
+vcmhold cmhold 0 0.7
+vcmsel cmsel 0 1
+ecm cmset 0 vol='v(cmsel)*(0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)) + (1 - v(cmsel))*v(cmhold)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -45,10 +49,13 @@ let vbn_op = v(vbn)
 alter vbnref dc = $&vbn_op
 
 op
+let vocm = 0.5*(v(outp)+v(outn))
+echo "vocm_v = $&vocm"
+let cmfb_op = v(cmfb)
+alter vcmhold dc = $&cmfb_op
+alter vcmsel dc = 0
 * one point at 1 MHz, since meas does not work on noise analysis
 noise v(outp,outn) vac lin 1 1e6 1e6
-* the noise run leaves its spectra in the plot before the current one
-setplot previous
 let vn_1mhz_nv = inoise_spectrum*1e9
 let vout_1mhz_nv = onoise_spectrum*1e9
 echo "vout_1mhz_nv = $&vout_1mhz_nv"

@@ -40,14 +40,17 @@ rfbp fbp 0 1e12
 rfbn fbn 0 1e12
 
 .control
+* results live in the constant plot, which every later plot can read
+let gains = vector(7)
+let levels = vector(7)
+let index = 0
+
 * vbnref from a first operating point
 op
 let vbn_op = v(vbn)
 alter vbnref dc = $&vbn_op
+destroy
 
-let gains = vector(7)
-let levels = vector(7)
-let index = 0
 foreach level 0 0.35 -0.35 0.5 -0.5 0.7 -0.7
   alter vtarget dc=$level
   op
@@ -59,7 +62,7 @@ foreach level 0 0.35 -0.35 0.5 -0.5 0.7 -0.7
   end
   ac lin 1 10 10
   let gain = db((v(outp)-v(outn))/v(ac))
-  let gains[index] = gain[0]
+  let gains[index] = gain
   let levels[index] = $level
   let index = index + 1
   destroy

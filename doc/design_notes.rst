@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from
+the schematic with estimated wire loads, run through ``signoff sim`` unless a note says otherwise.
+
+Bias core stuck at the start-up current
+---------------------------------------
+
+The first netlist of boota_bias left the drain of the wide core device (xmcorek) on a net of its own, so
+the PMOS mirror had no path to its diode. The operating point showed vbp at vdd and the start-up leg
+supplying 5.8 uA into vbn. The drain now lands on vbp. The start-up bench catches a dead core through
+t_start_us, which reads the run length when the core never reaches half its 20 uA design current.
+
+Cascode generators off their targets
+------------------------------------
+
+The first vcn diode (W 1, L 2) put vrefn at 0.38 V and the first vcp diode (W 1, L 1) put vrefp at
+1.10 V at tt, far from 50 mV to 80 mV above each source's saturation voltage. The vcn diode is now W 2.2,
+L 2, and the vcp diode W 0.6, L 0.15, the cascode's own length, so that it tracks the short PMOS cascode.
+At the five corners the N replica then sits 52 mV to 94 mV above its sink's vdsat. The P replica spreads
+from 33 mV (ss_1v62_m40) to 132 mV (ss_1v62_125), because the lone vcp diode runs at 33 uA/um, where
+mobility sets most of its Vsg, while the cascode runs at 8 uA/um. This spread is still open.
+
+Operating point lost in the bench servos
+----------------------------------------
+
+With the transistor bias in place, every open-loop deck fell back to a transient operating point, in which
+the 1e12 H servo inductors do not move, so the printed figures belonged to a lopsided output stack. Two
+causes were found by removing one element at a time from the deck at ss_1v62_m40.
+
+* The bias has a stable zero-current state and the sequencer's flip-flops are bistable, so gmin and source
+  stepping wandered. bench/nodeset_open.spice and bench/nodeset_core.spice give starting guesses for the
+  bias, the core and the sequencer's reset state.
+* The common-mode servo read the live vbn node, which ties the servo into the bias loop. Gmin stepping
+  failed at -40 C and in 11 of 30 mismatch samples even with the guesses. The servo now reads vbnref, a
+  source set to vbn from a first operating point, after which the second operating point converges at
+  every corner and in every sample tried (30 offset samples at tt).
+
+The log check (tools/check_log.py) first failed runs in which dynamic gmin stepping failed and true gmin
+stepping then converged. Only a failed source stepping or a transient operating point now fails a run.
+
+Output common mode 43 mV low
+----------------------------
+
+With the CMFB servo holding output CM minus cmfb at vcm minus vbn, the output common mode sat at 0.757 V
+at every corner instead of 0.8 V. The PMOS sources run at 0.2 V of Vsd, where they deliver about 6.5% less
+than the bias ratio of 13 predicts from the core diode at 1.1 V, so the steered sinks take 17 uA less and
+their gate sits 43 mV below vbn. The sources are now 430 um wide instead of 400 um, which puts the output
+common mode at 0.797 V at tt. The replica's PMOS cascode was narrowed from 3.25 um to 3 um to keep its
+8 uA/um. The mismatch spread of the output common mode (sigma 20 mV over 30 samples at tt) remains, since
+the steered quarter of each sink sets the gain from current error to common mode.
+
+Plots renamed by the extra operating point
+------------------------------------------
+
+The first operating point added for vbnref shifted ngspice's plot numbering, so the loop-gain decks read
+a voltage-injection result from a plot that no longer held it, and the noise deck named a plot that did
+not exist. The loop-gain decks now keep the name of each voltage-injection plot in a variable, and the
+noise deck reads its spectrum from the current plot.
+
+Transient stopped at the clock edges
+------------------------------------
+
+The 40 MHz stage deck stopped with "timestep too small" on the clock node at its first edges. Letting
+source stepping bring the sequencer up in its reset state (gminsteps=0) removed the failure at t = 0.
+Later failures at clock edges were met with an ideal stand-in for the bias and were not seen again once
+the transistor bias and the starting guesses were in place. Their cause was not isolated.
+
+Middlebrook current ratio of the wrong sign
+-------------------------------------------
+
+The first loop-gain decks took the current ratio as -i/(1 + i) for an injection source written from the
+returning side to the driven side. With vinj written that way the ratio is +i/(1 - i), which the decks now use.

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice by working concrete cases through it. The table keeps each failing case, its
+severity, the fix and the test or run that covers it. A case whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_1v62_m40 a PMOS cascode at L 0.5 needs its gate near 0.1 V, below the P booster's output
+       floor, so the booster rails and the gain falls to about 45 dB.
+     - serious
+     - PMOS cascodes at L 0.15 in source-tied wells, P booster output stage that reaches 0.25 V, vcp
+       diode at the cascode's length.
+     - Row gain_swing (bench swing at 1.62 V, -40 C and 125 C). Project deck bench/margins.sp
+       (``make margins``), results in the design notes.
+   * - R2
+     - Transmission gates barely conduct from 0.6 V to 1.1 V at ss_1v62_m40.
+     - serious
+     - CMFB gates conduct only at their own levels (vcm, vbn and the reset outputs, 0.7 V to 0.8 V),
+       where the RC share is under 0.011 of the phase. The dead band near 0.9 V stays.
+     - Project deck bench/switches.sp at ss_1v62_m40 (``make switches``). The testbench stage's own
+       switches miss the goal near 0.9 V; recorded in the design notes.
+   * - R3
+     - At gm/Id of 6 the pair leaves its tail 0.02 V to 0.13 V at ss_1v62_m40.
+     - serious
+     - Pair W 150, L 1 at gm/Id near 18, input common mode 1.2 V.
+     - bench/margins.sp prints the tail's margin at the six 1.62 V cases.
+   * - R4
+     - A large step steers more than the PMOS source current into one side, collapsing a folding node.
+     - serious
+     - PMOS sources at 1.3 times the tail.
+     - Bench settle prints fold_min_v, the lowest folding node during the steps.
+   * - R5
+     - Clocked benches start with the CMFB charge undefined.
+     - serious
+     - rst_n low through the operating point, and the cmfb node preset through the operating point to
+       the refreshed charge by the servo (a 1e12 H inductor that holds no charge afterwards), in place of
+       a .ic. A transient operating point fails the run (tools/check_log.py).
+     - Benches stage and settle; tests/test_check_log.py.
+   * - R6
+     - A dead or stuck bias passes the start-up row.
+     - serious
+     - t_start_us is the run length when the core never reaches half its design current; i_start_pct is
+       the start-up leg against the core current at the end of each ramp.
+     - Rows startup and startup_release at five corners.
+   * - R7
+     - CI time does not close.
+     - serious
+     - CMFB preset through the operating point, short transient decks, mismatch only where a row asks.
+     - CI time measured and written in the README.
+   * - R8
+     - Noise at 1 MHz exceeds 20 nV/rtHz with a 40 um2 pair.
+     - serious
+     - Pair at 150 um2, PMOS sources at 430 um2.
+     - Row noise at five corners.
+   * - R9
+     - The folding node lies inside every P booster loop, costing 27 deg.
+     - serious
+     - Booster unity-gain frequency set by its MIM load below the folding-node pole.
+     - Row booster_phase_margin at five corners, loops broken at the split booster ports of boota_core.
+   * - R10
+     - No configuration can check DRC, LVS or extraction.
+     - serious
+     - signoff/boota_core.toml of kind analog once the core is drawn.
+     - Not built yet; listed in signoff/pending.
+   * - R11
+     - One 2 pF device against one 1 pF device follows the MIM corner, a 0.25% gain error.
+     - moderate
+     - Cs is two unit cells of Cf's size in every stage deck.
+     - Row function at five corners.
+   * - R12
+     - The servo hid the CMFB's static common-mode error.
+     - moderate
+     - The servo holds output CM minus cmfb at vcm minus vbn, and each deck prints vocm_v.
+     - vocm_v in ac, swing, noise, offset, cmloop, booster, stage and settle. The comparison of reset-held
+       and clocked vocm_v within 5 mV is case C2 below.
+   * - R13
+     - The settling measure was ill-defined and below ngspice's default accuracy.
+     - moderate
+     - Each step referenced to the value just before the next edge, worse step reported, reltol 1e-5 with
+       gear.
+     - tests/test_settle.py (known exponential, both orders, garbled input). The run with the maximum step
+       halved has not been made yet.
+   * - R14
+     - The offset budget was half the real figure.
+     - moderate
+     - Pair gm/Id near 18 and PMOS sources of 430 um2.
+     - Stretch row offset_sigma, 30 samples.
+   * - R15
+     - Budget arithmetic.
+     - minor
+     - Budgets redone after R3, R4 and R8.
+     - Row supply_current.
+   * - C1
+     - The booster bench wired leaf cells itself, so it would not see the drawn core's wiring.
+     - serious
+     - One booster output and cascode gate per booster brought out as split boota_core ports (bn_outp,
+       bn_gatep and the like), joined in boota like cmfb_out and cmfb_in.
+     - Bench booster breaks all four loops at those ports of boota_core.
+   * - C2
+     - Gain over swing is measured at an ideal common mode, while the clocked CMFB leaves switch charge
+       on Cs every period.
+     - moderate
+     - See the design notes for the measured difference.
+     - Project deck bench/cm_clocked.sp (``make cmcheck``) at the six 1.62 V cases against vocm_v of
+       bench swing.
+   * - C3
+     - Reset stops the CMFB refresh, so a user who waits after power-up with rst_n low converts before
+       the common mode has settled.
+     - moderate
+     - The port table states that the outputs are valid 30 periods after every reset release or clock
+       restart.
+     - Project deck bench/reset_release.sp, one run outside CI, result in the design notes.
