@@ -33,6 +33,7 @@ build/netlist/%.spice: xschem/%.sch
 
 build/seq/boota_sequencer.v: rtl/boota_sequencer.sv syn/boota_sequencer.ys
 	@mkdir -p $(@D)
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/
 	yosys -q -s syn/boota_sequencer.ys -l build/seq/yosys.log
 
 build/seq/boota_sequencer.spice: build/seq/boota_sequencer.v tools/netlist_to_spice.py

@@ -26,71 +26,71 @@ C {lab_pin.sym} 220 150 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 180 120 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 90 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 120 0 0 {name=l4 lab=vdd}
-T {tail} 290 110 0 0 0.2 0.2 {}
+T {20 uA from vbp at the core's density} 290 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=in1 W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 150 0 0 {name=l5 lab=fold1}
 C {lab_pin.sym} 880 120 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 920 90 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 920 120 0 0 {name=l8 lab=tail}
-T {pair} 990 110 0 0 0.2 0.2 {}
+T {pmos pair at L 0.15, low Vsg so its tail stays 0.4 V above vrefn near 0.2 V} 990 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 120 0 0 {name=in2 W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 150 0 0 {name=l9 lab=fold2}
 C {lab_pin.sym} 1580 120 0 1 {name=l10 lab=ref}
 C {lab_pin.sym} 1620 90 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 1620 120 0 0 {name=l12 lab=tail}
-T {pair} 1690 110 0 0 0.2 0.2 {}
+T {matched to xin1, gate at vrefn} 1690 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 120 0 0 {name=sink1 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 90 0 0 {name=l13 lab=fold1}
 C {lab_pin.sym} 2280 120 0 1 {name=l14 lab=vbn}
 C {lab_pin.sym} 2320 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 2320 120 0 0 {name=l16 lab=vss}
-T {sink} 2390 110 0 0 0.2 0.2 {}
+T {20 uA from vbn at the 2 uA/um sink density} 2390 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=sink2 W=10 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 310 0 0 {name=l17 lab=fold2}
 C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbn}
 C {lab_pin.sym} 220 370 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 220 340 0 0 {name=l20 lab=vss}
-T {sink} 290 330 0 0 0.2 0.2 {}
+T {matched to xsink1} 290 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=casn1 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 880 340 0 1 {name=l22 lab=vcn}
 C {lab_pin.sym} 920 370 0 0 {name=l23 lab=fold1}
 C {lab_pin.sym} 920 340 0 0 {name=l24 lab=vss}
-T {casn} 990 330 0 0 0.2 0.2 {}
+T {10 uA folded at 4 uA/um, as the amp's nmos cascodes} 990 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 340 0 0 {name=casn2 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 310 0 0 {name=l25 lab=diode}
 C {lab_pin.sym} 1580 340 0 1 {name=l26 lab=vcn}
 C {lab_pin.sym} 1620 370 0 0 {name=l27 lab=fold2}
 C {lab_pin.sym} 1620 340 0 0 {name=l28 lab=vss}
-T {casn} 1690 330 0 0 0.2 0.2 {}
+T {matched to xcasn1} 1690 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=casp1 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 2280 340 0 1 {name=l30 lab=vcp}
 C {lab_pin.sym} 2320 310 0 0 {name=l31 lab=top1}
 C {lab_pin.sym} 2320 340 0 0 {name=l32 lab=top1}
-T {casp} 2390 330 0 0 0.2 0.2 {}
+T {cascode of the pmos mirror, raises the output resistance} 2390 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=casp2 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 590 0 0 {name=l33 lab=diode}
 C {lab_pin.sym} 180 560 0 1 {name=l34 lab=vcp}
 C {lab_pin.sym} 220 530 0 0 {name=l35 lab=top2}
 C {lab_pin.sym} 220 560 0 0 {name=l36 lab=top2}
-T {casp} 290 550 0 0 0.2 0.2 {}
+T {matched to xcasp1} 290 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 560 0 0 {name=mir1 W=6 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 590 0 0 {name=l37 lab=top1}
 C {lab_pin.sym} 880 560 0 1 {name=l38 lab=diode}
 C {lab_pin.sym} 920 530 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 920 560 0 0 {name=l40 lab=vdd}
-T {mir} 990 550 0 0 0.2 0.2 {}
+T {pmos mirror output, L 0.35 keeps its pole above the loop's unity gain} 990 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 560 0 0 {name=mir2 W=6 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 590 0 0 {name=l41 lab=top2}
 C {lab_pin.sym} 1580 560 0 1 {name=l42 lab=diode}
 C {lab_pin.sym} 1620 530 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 560 0 0 {name=l44 lab=vdd}
-T {mir} 1690 550 0 0 0.2 0.2 {}
+T {diode of the mirror, matched to xmir1} 1690 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 560 0 0 {name=comp W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 530 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 2300 590 0 0 {name=l46 lab=vss}
-T {cap} 2390 550 0 0 0.2 0.2 {}
+T {0.3 pF, puts the loop's unity gain near 30 to 60 MHz, below the folding-node pole} 2390 550 0 0 0.2 0.2 {}
 C {capa.sym} 200 780 0 0 {name=cwout m=1 value=10f}
 C {lab_pin.sym} 200 750 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 200 810 0 0 {name=l48 lab=vss}

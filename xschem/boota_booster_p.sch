@@ -26,65 +26,65 @@ C {lab_pin.sym} 220 90 0 0 {name=l1 lab=tailsink}
 C {lab_pin.sym} 180 120 0 1 {name=l2 lab=vbn}
 C {lab_pin.sym} 220 150 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 120 0 0 {name=l4 lab=vss}
-T {tail} 290 110 0 0 0.2 0.2 {}
+T {24 uA from vbn at the 2 uA/um sink density} 290 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 120 0 0 {name=tailcas W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 90 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 880 120 0 1 {name=l6 lab=vcn}
 C {lab_pin.sym} 920 150 0 0 {name=l7 lab=tailsink}
 C {lab_pin.sym} 920 120 0 0 {name=l8 lab=vss}
-T {tailcas} 990 110 0 0 0.2 0.2 {}
+T {holds the tail's drain still at 4 uA/um, as the amp's nmos cascodes} 990 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 120 0 0 {name=in1 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 90 0 0 {name=l9 lab=fold1}
 C {lab_pin.sym} 1580 120 0 1 {name=l10 lab=in}
 C {lab_pin.sym} 1620 150 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 1620 120 0 0 {name=l12 lab=vss}
-T {pair} 1690 110 0 0 0.2 0.2 {}
+T {nmos pair at L 0.5, low Vgs so its tail stays 0.3 V up with the input near vrefp} 1690 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 120 0 0 {name=in2 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 90 0 0 {name=l13 lab=fold2}
 C {lab_pin.sym} 2280 120 0 1 {name=l14 lab=ref}
 C {lab_pin.sym} 2320 150 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 2320 120 0 0 {name=l16 lab=vss}
-T {pair} 2390 110 0 0 0.2 0.2 {}
+T {matched to xin1, gate at vrefp} 2390 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=src1 W=31 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=fold1}
 C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 220 310 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 340 0 0 {name=l20 lab=vdd}
-T {src} 290 330 0 0 0.2 0.2 {}
+T {20 uA from vbp at the core's density} 290 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=src2 W=31 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l21 lab=fold2}
 C {lab_pin.sym} 880 340 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 920 310 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 920 340 0 0 {name=l24 lab=vdd}
-T {src} 990 330 0 0 0.2 0.2 {}
+T {matched to xsrc1} 990 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=casp1 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 1580 340 0 1 {name=l26 lab=vcp}
 C {lab_pin.sym} 1620 310 0 0 {name=l27 lab=fold1}
 C {lab_pin.sym} 1620 340 0 0 {name=l28 lab=fold1}
-T {casp} 1690 330 0 0 0.2 0.2 {}
+T {8 uA folded, L 0.15 so it stays on with its source near vdd at ss cold} 1690 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=casp2 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 0 {name=l29 lab=diode}
 C {lab_pin.sym} 2280 340 0 1 {name=l30 lab=vcp}
 C {lab_pin.sym} 2320 310 0 0 {name=l31 lab=fold2}
 C {lab_pin.sym} 2320 340 0 0 {name=l32 lab=fold2}
-T {casp} 2390 330 0 0 0.2 0.2 {}
+T {matched to xcasp1} 2390 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=mir1 W=3 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 180 560 0 1 {name=l34 lab=diode}
 C {lab_pin.sym} 220 590 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 560 0 0 {name=l36 lab=vss}
-T {mir} 290 550 0 0 0.2 0.2 {}
+T {nmos mirror output, lets the output fall to 0.25 V at ss cold} 290 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 560 0 0 {name=mir2 W=3 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 530 0 0 {name=l37 lab=diode}
 C {lab_pin.sym} 880 560 0 1 {name=l38 lab=diode}
 C {lab_pin.sym} 920 590 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 920 560 0 0 {name=l40 lab=vss}
-T {mir} 990 550 0 0 0.2 0.2 {}
+T {diode of the mirror, matched to xmir1} 990 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 560 0 0 {name=comp W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 530 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 1600 590 0 0 {name=l42 lab=vss}
-T {cap} 1690 550 0 0 0.2 0.2 {}
+T {0.59 pF, puts the loop's unity gain near 35 to 65 MHz, below the folding-node pole} 1690 550 0 0 0.2 0.2 {}
 C {capa.sym} 2300 560 0 0 {name=cwout m=1 value=10f}
 C {lab_pin.sym} 2300 530 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 2300 590 0 0 {name=l44 lab=vss}

@@ -1,0 +1,87 @@
+# BOOTA
+
+BOOTA is a fully differential gain-boosted folded-cascode OTA on SKY130 at 1.8 V, for the switched-capacitor
+residue stage of a 13-bit ADC. An NMOS input pair drives a folded PMOS and NMOS cascode, and four boosters
+hold the cascodes' sources still. The boosters take their input levels from a replica of the output stack
+in the bias block, so each current source sits a set margin above its own saturation voltage over supply
+and temperature, and the gain holds at full swing at 1.62 V. A switched-capacitor CMFB sets the output
+common mode, and a small sequencer makes the stage's sampling and amplification phases from the master
+clock.
+
+```
+                 vbn, vbp, vcn, vcp
+  boota_bias ─────────────────────────────────────────────┐
+    │ vrefp (P replica) ──► boota_booster_p x2 ──► PMOS cascode gates
+    │ vrefn (N replica) ──► boota_booster_n x2 ──► NMOS cascode gates
+    │                                                      ▼
+    │        inp, inn ──► boota_amp: NMOS pair, PMOS sources, cascodes, sinks ──► outp, outn
+    │                                  ▲ cmfb_in                                   │
+    │                      boota_cmfb: Cs from the outputs, Cr refreshed ◄─────────┘
+    │                                  ▲ ph1, ph2
+  clk, rst_n ──► boota_sequencer ──────┘──► ph1, ph1_b, ph2, ph2_b
+```
+
+boota_core holds boota_amp, the four boosters and boota_cmfb. boota adds boota_bias and boota_sequencer,
+joins cmfb_out to cmfb_in, and joins each booster output to its cascode gate.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads and junction areas, none from the
+layout or the model, which are not built yet. Each is the worst over the five corners (tt_1v80_27,
+ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) of the run named in its row.
+
+RESULTS_TABLE
+
+The run `signoff run signoff/boota.toml` of the CI took CI_TIME. One settle run at ss_1v62_m40 took
+SETTLE_TIME of CPU (`signoff sim signoff/boota.toml settle --corner ss_1v62_m40`).
+
+## Ports of boota
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| inp, inn | input | input common mode 1.1 V to 1.3 V |
+| outp, outn | output | common mode near vcm, 1.4 Vpp differential linear swing |
+| vcm | input | output common-mode reference, 0.8 V |
+| clk | input | master clock, 40 MHz nominal |
+| rst_n | input | asynchronous active-low reset, holds the stage in the sampling phase |
+| ph1, ph1_b, ph2, ph2_b | output | sampling and amplification phases with complements for the residue stage |
+
+A stage period is 16 master clocks. ph1 (sampling) lasts 6 clocks and ph2 (amplification) 8, with one clock
+of non-overlap before each. The CMFB refreshes its capacitors only during ph2, and reset holds ph1 high and
+ph2 low, so no refresh happens while rst_n is low or the clock is stopped. The outputs are valid 30 stage
+periods after every release of rst_n and every restart of the clock, not after power-up.
+
+## Use
+
+Both commands build everything first: the schematics and netlists from the device lists in cells/, and the
+sequencer through Yosys to sky130_fd_sc_hd cells and SPICE.
+
+    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise at one corner (default tt_1v80_27)
+    make test                      # the project's own tests, then signoff run on each configuration
+
+`make mc` runs the offset bench with 300 fixed-seed mismatch samples. `make margins`, `make switches` and
+`make cmcheck` run the project decks that hold no row of the specification (headroom at the six 1.62 V
+cases, switch on-resistance at ss_1v62_m40, and the clocked common-mode runs); their results are in
+doc/design_notes.rst.
+
+## Tools
+
+ngspice 45, xschem, Yosys with read_slang, Python 3 with pytest, GNU make, the SKY130 kit in
+$PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the project's sign-off command. The
+last line of `signoff run` gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item stands in signoff/pending, which lists every unmet figure and every part of the
+specification not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as SPICE device lists, each device with its sizing reason |
+| xschem | the leaf schematics, typed out from cells/ by tools/cir2sch.py |
+| spice | boota_core and boota, hand-written |
+| rtl, syn | the sequencer in SystemVerilog and its Yosys script |
+| bench | ngspice testbenches; bench/project.toml holds the decks that hold no row |
+| signoff | boota.toml, the locked limits and the pending list |
+| tools, tests | netlist converter, schematic generator, measurement scripts and their tests |
+| doc | design notes and the design review table |
