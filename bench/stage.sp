@@ -42,11 +42,18 @@ xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ph1: sample the input, reset the summing nodes and the outputs
-xsip srcp botp ph1 ph1_b vdd 0 stage_tg wn=10 wp=20
-xsin srcn botn ph1 ph1_b vdd 0 stage_tg wn=10 wp=20
+xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
+xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
 xrsp sump cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40
+
+* bottom-plate sampling: kit delay cells open the sampling gates after the summing-node reset,
+* so the charge they release does not depend on the input
+xdly1 ph1 0 0 vdd vdd ph1_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdrv1 ph1_dly 0 0 vdd vdd ph1_late sky130_fd_sc_hd__buf_2
+xdly2 ph1_b 0 0 vdd vdd ph1_b_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdrv2 ph1_b_dly 0 0 vdd vdd ph1_b_late sky130_fd_sc_hd__buf_2
 
 * ph2: join the cs bottom plates
 xjoin botp botn ph2 ph2_b vdd 0 stage_tg wn=10 wp=20

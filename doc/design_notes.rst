@@ -72,3 +72,50 @@ Middlebrook current ratio of the wrong sign
 
 The first loop-gain decks took the current ratio as -i/(1 + i) for an injection source written from the
 returning side to the driven side. With vinj written that way the ratio is +i/(1 - i), which the decks now use.
+
+Switch on-resistance at ss_1v62_m40
+-----------------------------------
+
+``make switches`` (bench/switches.sp at ss_1v62_m40) sweeps each transmission gate from 0.3 V to 1.2 V in
+50 mV steps and prints its RC against the 150 ns sampling phase, with a goal of a twentieth. Every gate
+has a dead band near 0.9 V, where both devices are below threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate (nfet/pfet W, L 0.15)
+     - Load
+     - Worst RC share, at 0.9 V
+     - RC share at its own levels
+   * - CMFB (4/4)
+     - 50 fF
+     - 0.122
+     - 0.011 at 0.8 V (vcm and the reset outputs), 0.001 at 0.7 V (vbn, cmfb)
+   * - stage sampling (10/20)
+     - 2 pF
+     - 1.07
+     - 0.077 at 1.05 V, under 0.033 from 1.1 V up (inputs at 1.2 V plus or minus 0.125 V)
+   * - stage summing-node reset (10/40)
+     - 3.8 pF
+     - 1.31
+     - 0.032 at 1.1 V, 0.010 at 1.2 V (the input common mode)
+   * - stage output reset (40/40)
+     - 1.8 pF
+     - 0.332
+     - 0.024 at 0.8 V
+
+The CMFB gates pass only vcm, vbn, the cmfb node and the outputs while they are reset, so they meet the
+goal where they conduct. The stage gates belong to the testbench stage and meet it at the levels used in
+the benches, except that the sampling gate lies between 0.033 and 0.077 at the stage bench's lowest
+input of 1.075 V, so near the goal rather than under it. A stage that
+samples across the 0.8 V to 1.05 V band at ss_1v62_m40 needs bootstrapped or wider switches.
+
+Stage gain above 2 at ff_1v98_125
+---------------------------------
+
+The stage bench first gave a gain of 2.0016 at ff_1v98_125, a 0.079% error against the 0.05% limit of the
+function row, while the other corners lay between 0.004% and 0.039%. The error was above 2, so it was not
+finite gain. The testbench stage opened its sampling gates and its summing-node reset on the same ph1
+edge, so part of the sampling gates' channel charge, which follows the input, stayed on Cs. Kit delay
+cells (dlygate4sd3_1 and buf_2) now open the sampling gates after the reset, as bottom-plate sampling
+needs, and the error is 0.013% at ff_1v98_125 and 0.012% at tt_1v80_27.
