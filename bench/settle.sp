@@ -5,6 +5,10 @@ boota settling in a gain-of-2 capacitive amplifier, 10 MHz master clock
 * source stepping brings the sequencer up in its reset state; gmin stepping left a start that the first time step could not leave
 .options reltol=1e-5 method=gear gminsteps=0
 
+* largest time step, halved once outside ci to show that the settling figure does not depend on it
+.param tmax=0.5n
+.csparam tmax={tmax}
+
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
 vcmi cmi 0 1.2
@@ -54,7 +58,8 @@ let vbn_op = v(vbn)
 alter vbnref dc = $&vbn_op
 
 save v(outp) v(outn) v(vid) v(ph2) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(cmfb) v(vbn) i(vdd)
-tran 0.1n 3060n 0 0.5n
+set maxstep = "$&tmax"
+tran 0.1n 3060n 0 $maxstep
 let vod = v(outp)-v(outn)
 let vocm = 0.5*(v(outp)+v(outn))
 meas tran vocm_v find vocm at=3049n

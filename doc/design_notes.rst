@@ -119,3 +119,41 @@ finite gain. The testbench stage opened its sampling gates and its summing-node 
 edge, so part of the sampling gates' channel charge, which follows the input, stayed on Cs. Kit delay
 cells (dlygate4sd3_1 and buf_2) now open the sampling gates after the reset, as bottom-plate sampling
 needs, and the error is 0.013% at ff_1v98_125 and 0.012% at tt_1v80_27.
+
+Headroom at 1.62 V
+------------------
+
+``make margins`` (bench/margins.sp) prints Vds minus Vdsat of every MOSFET of boota_amp, the four boosters
+and boota_bias at the open-loop operating point, at tt, ss and ff with 1.62 V and -40 C or 125 C. The goal
+is 50 mV. The CMFB gates and the bias start-up inverter and leg are switches and are left out. At 125 C
+every device clears the goal at all three process corners. At -40 C these miss it (margins in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - N booster sinks (xsink2, xsink1)
+     - amp PMOS sources (xm4, xm5)
+     - amp sinks (xm10, xm11)
+     - amp steered sinks (xm12, xm13)
+   * - tt_1v62_m40
+     - 29, 33
+     - 30
+     - 39
+     - 47
+   * - ss_1v62_m40
+     - 25, 28
+     - 45
+     - 36
+     - 43
+   * - ff_1v62_m40
+     - 35, 39
+     - 25
+     - 44
+     - over 50
+
+The N side misses come from the vcn generator, whose lone diode loses about 40 mV of its margin over vdsat
+between 125 C and -40 C, and the P side misses from the P replica, whose margin over the source's vdsat
+spreads with the vcp diode as noted above. Every device stays in saturation, and the gain over the
+1.4 Vpp swing at 1.62 V is 88.8 dB at ss_1v62_m40 and 84.4 dB at ss_1v62_125 (row gain_swing, limit
+80 dB). Moving the cold margins to 50 mV is open.
