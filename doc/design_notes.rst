@@ -157,3 +157,10 @@ between 125 C and -40 C, and the P side misses from the P replica, whose margin 
 spreads with the vcp diode as noted above. Every device stays in saturation, and the gain over the
 1.4 Vpp swing at 1.62 V is 88.8 dB at ss_1v62_m40 and 84.4 dB at ss_1v62_125 (row gain_swing, limit
 80 dB). Moving the cold margins to 50 mV is open.
+
+Settling against the time step
+------------------------------
+
+The settle deck takes its largest time step as the parameter tmax (0.5 ns). One run outside CI,
+``signoff sim signoff/boota.toml settle --corner ss_1v62_m40 --at tmax=0.25n``, gave t_settle_ns of
+91.364 against 91.318 at 0.5 ns, a change of 0.05 ns against the 1 ns bound.

@@ -87,8 +87,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - moderate
      - Each step referenced to the value just before the next edge, worse step reported, reltol 1e-5 with
        gear.
-     - tests/test_settle.py (known exponential, both orders, garbled input). The run with the maximum step
-       halved has not been made yet.
+     - tests/test_settle.py (known exponential, both orders, garbled input). One run at ss_1v62_m40 with
+       the largest step halved to 0.25 ns gave 91.364 ns against 91.318 ns (design notes).
    * - R14
      - The offset budget was half the real figure.
      - moderate
