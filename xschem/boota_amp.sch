@@ -59,13 +59,13 @@ C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 220 310 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 340 0 0 {name=l20 lab=vdd}
 T {matched to xm4} 290 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=m6 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=m6 W=80 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 880 340 0 1 {name=l22 lab=gpcp}
 C {lab_pin.sym} 920 310 0 0 {name=l23 lab=foldp}
 C {lab_pin.sym} 920 340 0 0 {name=l24 lab=foldp}
-T {160 uA at 8 uA/um, short l so its gate stays above 0.25 V at ss cold} 990 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=m7 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {160 uA at 2 uA/um, so its vdsat leaves room at 1.15 V out at ff hot, short l so its gate stays above 0.25 V at ss cold} 990 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=m7 W=80 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1580 340 0 1 {name=l26 lab=gpcn}
 C {lab_pin.sym} 1620 310 0 0 {name=l27 lab=foldn}
