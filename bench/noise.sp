@@ -19,6 +19,11 @@ cservo corr 0 1
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
 * the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
+* the noise analysis adds source and drain resistance nodes to the devices and finds its own operating
+* point, which gmin stepping reaches at ss_1v62_125 only from 1e-11 S (100 GOhm per junction, far below
+* the outputs' own 40 nS)
+.options gmin=1e-11
+
 * the noise analysis sets the circuit up again without the starting guesses, so the servo's result is held
 * by vcmhold for it
 vcmhold cmhold 0 0.7

@@ -18,10 +18,12 @@ esn srcn_ideal cmi vol='-0.5*v(vid)'
 rsp srcp_ideal srcp 1k
 rsn srcn_ideal srcn 1k
 
-* cm preset: the servo leaves cs and cr with preset_error more than the refreshed charge (output cm minus cmfb),
+* cm preset: the servo leaves cs and cr with v(preset) more than the refreshed charge (output cm minus cmfb),
 * so the output cm starts about that far from where the refresh takes it, and holds no charge after the operating point
-.param preset_error=-0.45
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbn) - preset_error'
+* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+vbnref vbnref 0 0.7
+vpreset preset 0 0
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref) - v(preset)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 sump sumn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -41,16 +43,30 @@ xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ph1 sampling and reset
-xsip srcp botp ph1 ph1_b vdd 0 stage_tg wn=10 wp=20
-xsin srcn botn ph1 ph1_b vdd 0 stage_tg wn=10 wp=20
+xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
+xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
 xrsp sump cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40
+
+* bottom-plate sampling gates open after the summing-node reset
+xdly1 ph1 0 0 vdd vdd ph1_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdrv1 ph1_dly 0 0 vdd vdd ph1_late sky130_fd_sc_hd__buf_2
+xdly2 ph1_b 0 0 vdd vdd ph1_b_dly sky130_fd_sc_hd__dlygate4sd3_1
+xdrv2 ph1_b_dly 0 0 vdd vdd ph1_b_late sky130_fd_sc_hd__buf_2
 
 * ph2 amplification
 xjoin botp botn ph2 ph2_b vdd 0 stage_tg wn=10 wp=20
 
 .control
+* vbnref from a first operating point
+op
+let vbn_op = v(vbn)
+alter vbnref dc = $&vbn_op
+
+* the preset is applied only after the first operating point, where source stepping failed with it and fell back to a transient one
+alter vpreset dc = -0.45
+
 save v(outp) v(outn)
 tran 0.1n 18970n 0 0.5n
 let vocm = 0.5*(v(outp)+v(outn))

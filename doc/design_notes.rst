@@ -16,11 +16,41 @@ Cascode generators off their targets
 ------------------------------------
 
 The first vcn diode (W 1, L 2) put vrefn at 0.38 V and the first vcp diode (W 1, L 1) put vrefp at
-1.10 V at tt, far from 50 mV to 80 mV above each source's saturation voltage. The vcn diode is now W 2.2,
-L 2, and the vcp diode W 0.6, L 0.15, the cascode's own length, so that it tracks the short PMOS cascode.
-At the five corners the N replica then sits 52 mV to 94 mV above its sink's vdsat. The P replica spreads
-from 33 mV (ss_1v62_m40) to 132 mV (ss_1v62_125), because the lone vcp diode runs at 33 uA/um, where
-mobility sets most of its Vsg, while the cascode runs at 8 uA/um. This spread is still open.
+1.10 V at tt, far from 50 mV to 80 mV above each source's saturation voltage. Resized lone diodes
+(vcn W 2.2, L 2; vcp W 0.6, L 0.15) met the target at tt, but their margins spread with temperature: the
+N replica from 52 mV to 94 mV and the P replica from 33 mV to 132 mV over the five corners, because a lone
+diode's overdrive follows mobility at its own density and not the source's vdsat.
+
+That spread failed the row gain_swing at ff with 1.62 V: 75.4 dB at 125 C and 77.7 dB at -40 C against
+80 dB, at 1.4 Vpp. At 125 C the P replica put the folding node 117 mV above the source's vdsat, which
+left the PMOS cascode (8 uA/um, vdsat near 0.23 V) in triode at the 1.15 V output. Four designs were run
+with ``signoff sim signoff/boota.toml swing --corner tt_1v80_27,ss_1v62_m40,ff_1v98_125 --at vdd=1.62
+--at temp=-40,125``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Least gain over swing
+     - Where
+   * - lone diodes, PMOS cascodes at 8 uA/um
+     - 75.4 dB
+     - ff, 125 C
+   * - resistor generators (10 kOhm), PMOS cascodes at 4 uA/um
+     - 75.7 dB
+     - ff, -40 C
+   * - resistor generators (12 kOhm on the P side), PMOS cascodes at 4 uA/um
+     - 79.3 dB
+     - ff, 125 C
+   * - resistor generators (12 kOhm on the P side), PMOS cascodes at 2 uA/um
+     - 81.9 dB
+     - ff, -40 C
+
+In the resistor generators a diode that copies the replica cascode (same length, density and well)
+stands on a res_high_po resistor carrying the constant-gm current, so vrefn is the resistor's drop above
+vss and vrefp the drop below vdd. The constant-gm current makes that drop follow a transistor's
+overdrive over process and temperature. The PMOS cascodes are now W 80 (2 uA/um), which lowers their
+vdsat at the 1.15 V output, and the replica cascode and the vcp diode follow their density.
 
 Operating point lost in the bench servos
 ----------------------------------------
@@ -47,9 +77,8 @@ With the CMFB servo holding output CM minus cmfb at vcm minus vbn, the output co
 at every corner instead of 0.8 V. The PMOS sources run at 0.2 V of Vsd, where they deliver about 6.5% less
 than the bias ratio of 13 predicts from the core diode at 1.1 V, so the steered sinks take 17 uA less and
 their gate sits 43 mV below vbn. The sources are now 430 um wide instead of 400 um, which puts the output
-common mode at 0.797 V at tt. The replica's PMOS cascode was narrowed from 3.25 um to 3 um to keep its
-8 uA/um. The mismatch spread of the output common mode (sigma 20 mV over 30 samples at tt) remains, since
-the steered quarter of each sink sets the gain from current error to common mode.
+common mode at 0.797 V at tt. The mismatch spread of the output common mode (sigma 20 mV over 30 samples
+at tt) remains, since the steered quarter of each sink sets the gain from current error to common mode.
 
 Plots renamed by the extra operating point
 ------------------------------------------
@@ -164,3 +193,16 @@ Settling against the time step
 The settle deck takes its largest time step as the parameter tmax (0.5 ns). One run outside CI,
 ``signoff sim signoff/boota.toml settle --corner ss_1v62_m40 --at tmax=0.25n``, gave t_settle_ns of
 91.364 against 91.318 at 0.5 ns, a change of 0.05 ns against the 1 ns bound.
+
+Noise operating point at ss_1v62_125
+------------------------------------
+
+At ss_1v62_125 the noise deck's own operating point fell back to a transient one, although the deck's
+``op`` converged just before it, and it still did so with both servo loops held by sources and as the
+first analysis of the run. The noise analysis sets the MOSFETs up again with source and drain resistance
+nodes (ngspice prints "Source conductance reset to 1.0e3 mho" for 28 devices), and gmin stepping then
+fails on that circuit. More gmin or source steps, more iterations, a smaller abstol or vntol, a larger
+reltol and a shunt resistance on every node did not help. A gmin of 1e-11 S (100 GOhm on each junction,
+against the outputs' own conductance near 40 nS) lets true gmin stepping converge, and the noise deck
+alone sets it. The figures are unchanged: 17.217 nV/rtHz at ss_1v62_125 against 17.216 nV/rtHz from the
+transient fallback.
