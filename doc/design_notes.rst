@@ -154,38 +154,45 @@ Headroom at 1.62 V
 
 ``make margins`` (bench/margins.sp) prints Vds minus Vdsat of every MOSFET of boota_amp, the four boosters
 and boota_bias at the open-loop operating point, at tt, ss and ff with 1.62 V and -40 C or 125 C. The goal
-is 50 mV. The CMFB gates and the bias start-up inverter and leg are switches and are left out. At 125 C
-every device clears the goal at all three process corners. At -40 C these miss it (margins in mV):
+is 50 mV. The CMFB gates and the bias start-up inverter and leg are switches and are left out. With the
+resistor generators and the 2 uA/um PMOS cascodes these devices miss the goal (margins in mV, from
+``signoff sim bench/project.toml margins`` at the six cases):
 
 .. list-table::
    :header-rows: 1
 
    * - Case
+     - N booster mirror output (xbnp.xmir1)
      - N booster sinks (xsink2, xsink1)
-     - amp PMOS sources (xm4, xm5)
      - amp sinks (xm10, xm11)
      - amp steered sinks (xm12, xm13)
    * - tt_1v62_m40
-     - 29, 33
-     - 30
-     - 39
-     - 47
-   * - ss_1v62_m40
-     - 25, 28
-     - 45
-     - 36
-     - 43
-   * - ff_1v62_m40
-     - 35, 39
-     - 25
-     - 44
+     - 27
+     - 39, 44
+     - 49
      - over 50
+   * - ss_1v62_m40
+     - 31
+     - 39, 44
+     - over 50
+     - over 50
+   * - ff_1v62_m40
+     - 23
+     - 38, 43
+     - 46
+     - 49
+   * - ff_1v62_125
+     - over 50
+     - 49, over 50
+     - over 50
+     - 41
 
-The N side misses come from the vcn generator, whose lone diode loses about 40 mV of its margin over vdsat
-between 125 C and -40 C, and the P side misses from the P replica, whose margin over the source's vdsat
-spreads with the vcp diode as noted above. Every device stays in saturation, and the gain over the
-1.4 Vpp swing at 1.62 V is 88.8 dB at ss_1v62_m40 and 84.4 dB at ss_1v62_125 (row gain_swing, limit
-80 dB). Moving the cold margins to 50 mV is open.
+tt_1v62_125 and ss_1v62_125 have no miss. Every device stays in saturation, and the least gain over the
+1.4 Vpp swing at 1.62 V is 81.9 dB (row gain_swing, limit 80 dB). The N booster sinks and the amp sinks sit
+near the N replica's level, which the bias-only run put 55 mV to 90 mV above the replica sink's vdsat;
+why the booster sinks read 10 mV to 15 mV less than that was not found. The N booster's PMOS mirror runs out of room at -40 C, where the
+booster output (the NMOS cascode gate) is highest; only xbnp shows it, because the two boosters' outputs
+differ by a few mV at the servo's operating point. Moving these margins to 50 mV is open.
 
 Settling against the time step
 ------------------------------

@@ -32,23 +32,23 @@ ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) of one run of `signoff run s
 
 | Row | Limit | Worst, schematic | Where |
 |---|---|---|---|
-| dc_gain | at least 85 dB | 89.6 dB | ss_1v62_m40 |
-| gain_swing | at least 80 dB | 75.4 dB, missed (pending) | ff, 1.62 V, 125 C |
-| ugb | at least 40 MHz | 76.8 MHz | ss_1v62_125 |
-| phase_margin | at least 60 deg | 70.0 deg | ff_1v98_m40 |
-| cm_phase_margin | at least 45 deg | 86.1 deg | ss_1v62_m40 |
-| settling | at most 180 ns | 91.3 ns | ss_1v62_m40 |
+| dc_gain | at least 85 dB | 91.3 dB | ss_1v62_m40 |
+| gain_swing | at least 80 dB | 81.9 dB | ff, 1.62 V, -40 C |
+| ugb | at least 40 MHz | 76.6 MHz | ss_1v62_125 |
+| phase_margin | at least 60 deg | 74.8 deg | ff_1v98_m40 |
+| cm_phase_margin | at least 45 deg | 86.7 deg | ss_1v62_m40 |
+| settling | at most 180 ns | 91.9 ns | ss_1v62_m40 |
 | noise | at most 20 nV/rtHz | 17.2 nV/rtHz | ss_1v62_125 |
-| supply_current | at most 1.6 mA | 0.77 mA | tt_1v80_27 only |
-| function_typical | at most 0.05% | 0.012% | tt_1v80_27 only |
-| function | at most 0.05% | 0.015% | ss_1v62_m40 |
-| booster_phase_margin | at least 60 deg | 72.9 deg | ff_1v98_125 |
-| startup | at most 10 us | 7.9 us | ff_1v98_125 |
+| supply_current | at most 1.6 mA | 0.78 mA | tt_1v80_27 only |
+| function_typical | at most 0.05% | 0.0095% | tt_1v80_27 only |
+| function | at most 0.05% | 0.013% | ff_1v98_m40 |
+| booster_phase_margin | at least 60 deg | 75.3 deg | ff_1v98_125 |
+| startup | at most 10 us | 7.95 us | ff_1v98_125 |
 | startup_release | at most 1% | 1e-7% | ff_1v98_125 |
-| dc_gain_mismatch | at least 85 dB | 90.9 dB | tt_1v80_27, 10 samples |
-| gain_swing_mismatch | at least 80 dB | 82.8 dB | ss_1v62_m40 at 125 C, 10 samples |
-| offset_sigma (stretch) | at most 2 mV | 1.34 mV | tt_1v80_27, 30 samples |
-| gain_cold_stretch (stretch) | at least 95 dB | 89.6 dB, missed | ss_1v62_m40 |
+| dc_gain_mismatch | at least 85 dB | 93.8 dB | tt_1v80_27, 10 samples |
+| gain_swing_mismatch | at least 80 dB | 87.1 dB | ss_1v62_m40 at -40 C, 10 samples |
+| offset_sigma (stretch) | at most 2 mV | 1.33 mV | tt_1v80_27, 30 samples |
+| gain_cold_stretch (stretch) | at least 95 dB | 91.3 dB, missed | ss_1v62_m40 |
 | model_agreement, sequencer_bench, sequencer_reset, flow_* |  | not built yet (pending) |  |
 
 That run took 9.0 minutes on 5 cores (44 CPU minutes); the whole CI run, from a fresh clone with the build and the tests, took CI_TIME. One settle run at ss_1v62_m40 took 64 s of CPU (the deck that `signoff sim signoff/boota.toml settle --corner ss_1v62_m40` writes, timed alone).
