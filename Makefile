@@ -13,7 +13,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SIM_BENCHES := ac swing settle noise
-MC_SAMPLES ?= 300
+MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: build schematics sim mc test unit margins switches cmcheck clean

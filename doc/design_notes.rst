@@ -77,8 +77,9 @@ With the CMFB servo holding output CM minus cmfb at vcm minus vbn, the output co
 at every corner instead of 0.8 V. The PMOS sources run at 0.2 V of Vsd, where they deliver about 6.5% less
 than the bias ratio of 13 predicts from the core diode at 1.1 V, so the steered sinks take 17 uA less and
 their gate sits 43 mV below vbn. The sources are now 430 um wide instead of 400 um, which puts the output
-common mode at 0.797 V at tt. The mismatch spread of the output common mode (sigma 20 mV over 30 samples
-at tt) remains, since the steered quarter of each sink sets the gain from current error to common mode.
+common mode at 0.797 V at tt. The mismatch spread of the output common mode remains (sigma 20 mV over 30 samples at tt with these
+sizes, 10 mV over 100 samples with the later generators and cascodes), since the steered quarter of each
+sink sets the gain from current error to common mode.
 
 Plots renamed by the extra operating point
 ------------------------------------------
@@ -213,3 +214,10 @@ reltol and a shunt resistance on every node did not help. A gmin of 1e-11 S (100
 against the outputs' own conductance near 40 nS) lets true gmin stepping converge, and the noise deck
 alone sets it. The figures are unchanged: 17.217 nV/rtHz at ss_1v62_125 against 17.216 nV/rtHz from the
 transient fallback.
+
+Offset over 100 samples
+-----------------------
+
+``make mc`` ran the offset bench with 100 fixed-seed mismatch samples at tt_1v80_27. The input-referred
+offset spread from -2.33 mV to 2.38 mV with a sigma of 1.15 mV, against the 2 mV stretch goal. The output
+common mode at the servo's operating point spread from 0.772 V to 0.821 V with a sigma of 10 mV.

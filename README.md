@@ -78,7 +78,7 @@ sequencer through Yosys to sky130_fd_sc_hd cells and SPICE.
     make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise at one corner (default tt_1v80_27)
     make test                      # the project's own tests, then signoff run on each configuration
 
-`make mc` runs the offset bench with 300 fixed-seed mismatch samples. `make margins`, `make switches` and
+`make mc` runs the offset bench with 100 fixed-seed mismatch samples. `make margins`, `make switches` and
 `make cmcheck` run the project decks that hold no row of the specification (headroom at the six 1.62 V
 cases, switch on-resistance at ss_1v62_m40, and the clocked common-mode runs); their results are in
 doc/design_notes.rst.
