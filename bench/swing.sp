@@ -20,7 +20,9 @@ cservo corr 0 1
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
 * the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
+* cm_shift moves the held common mode, to try the level that the clocked cmfb settles at
+.param cm_shift=0
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref) - {cm_shift}'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open

@@ -221,3 +221,50 @@ Offset over 100 samples
 ``make mc`` ran the offset bench with 100 fixed-seed mismatch samples at tt_1v80_27. The input-referred
 offset spread from -2.33 mV to 2.38 mV with a sigma of 1.15 mV, against the 2 mV stretch goal. The output
 common mode at the servo's operating point spread from 0.772 V to 0.821 V with a sigma of 10 mV.
+
+Clocked common mode against the servo
+-------------------------------------
+
+The open-loop decks hold output CM minus the cmfb node at vcm minus vbn, the charge that an ideal refresh
+leaves on Cs. The clocked CMFB also leaves its switches' channel charge. bench/cm_clocked.sp runs the
+40 MHz stage for 30 periods from the preset and prints the output common mode at the end of the last ph2,
+which had stopped moving (under 4 uV over the last period). Against vocm_v of bench swing at zero swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Clocked (V)
+     - Servo (V)
+     - Clocked minus servo (mV)
+   * - tt_1v62_m40
+     - 0.7937
+     - 0.7900
+     - 3.7
+   * - tt_1v62_125
+     - 0.8149
+     - 0.8113
+     - 3.6
+   * - ss_1v62_m40
+     - 0.7878
+     - 0.7860
+     - 1.8
+   * - ss_1v62_125
+     - 0.8095
+     - 0.8060
+     - 3.4
+   * - ff_1v62_m40
+     - 0.8007
+     - 0.7946
+     - 6.0
+   * - ff_1v62_125
+     - 0.8227
+     - 0.8176
+     - 5.1
+
+The clocked common mode sits above the servo's, not below, and misses the 5 mV agreement by up to 1 mV at
+ff. The swing deck takes a parameter cm_shift that raises the held common mode; with 6 mV and 10 mV the
+least gain over swing at 1.62 V was 81.6 dB and 81.3 dB at ff and 125 C (81.9 dB and 81.9 dB at -40 C),
+against 80 dB (``signoff sim signoff/boota.toml swing --corner ff_1v98_125,tt_1v80_27 --at vdd=1.62
+--at temp=-40,125 --at cm_shift=0.006,0.01``). Cancelling the switch charge, for example with half-size
+dummy gates on the cmfb node, is open.
