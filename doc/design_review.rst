@@ -17,10 +17,11 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - At ss_1v62_m40 a PMOS cascode at L 0.5 needs its gate near 0.1 V, below the P booster's output
        floor, so the booster rails and the gain falls to about 45 dB.
      - serious
-     - PMOS cascodes at L 0.15 in source-tied wells, P booster output stage that reaches 0.25 V, vcp
-       diode at the cascode's length.
-     - Row gain_swing (bench swing at 1.62 V, -40 C and 125 C). Project deck bench/margins.sp
-       (``make margins``), results in the design notes.
+     - PMOS cascodes at L 0.15 and 2 uA/um in source-tied wells, P booster with an NMOS mirror output
+       that reaches 0.25 V, cascode levels from replica-cascode diodes on res_high_po carrying the
+       constant-gm current.
+     - Row gain_swing (bench swing at 1.62 V, -40 C and 125 C), least 81.9 dB. Project deck
+       bench/margins.sp (``make margins``); its misses at -40 C are in the design notes.
    * - R2
      - Transmission gates barely conduct from 0.6 V to 1.1 V at ss_1v62_m40.
      - serious
@@ -80,8 +81,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - The servo hid the CMFB's static common-mode error.
      - moderate
      - The servo holds output CM minus cmfb at vcm minus vbn, and each deck prints vocm_v.
-     - vocm_v in ac, swing, noise, offset, cmloop, booster, stage and settle. The comparison of reset-held
-       and clocked vocm_v within 5 mV is case C2 below.
+     - vocm_v in ac, swing, noise, offset, cmloop, booster, stage and settle. Reset-held and clocked
+       vocm_v agree within 5 mV at four of the six 1.62 V cases and within 6 mV at all (case C2).
    * - R13
      - The settling measure was ill-defined and below ngspice's default accuracy.
      - moderate
@@ -109,9 +110,11 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - Gain over swing is measured at an ideal common mode, while the clocked CMFB leaves switch charge
        on Cs every period.
      - moderate
-     - See the design notes for the measured difference.
+     - Measured: the clocked common mode settles 1.8 mV to 6.0 mV above the servo's, not below it. The
+       swing deck's cm_shift raises the held level; at 6 mV and 10 mV the least gain over swing stays at
+       81.3 dB or more. Cancelling the switch charge is open and listed in signoff/pending.
      - Project deck bench/cm_clocked.sp (``make cmcheck``) at the six 1.62 V cases against vocm_v of
-       bench swing.
+       bench swing; results in the design notes.
    * - C3
      - Reset stops the CMFB refresh, so a user who waits after power-up with rst_n low converts before
        the common mode has settled.

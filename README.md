@@ -28,7 +28,8 @@ joins cmfb_out to cmfb_in, and joins each booster output to its cascode gate.
 
 Every figure below comes from the schematic with estimated wire loads and junction areas, none from the
 layout or the model, which are not built yet. Each is the worst over the five corners (tt_1v80_27,
-ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) of one run of `signoff run signoff/boota.toml`, the run that CI makes, on this revision.
+ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) in the `signoff run signoff/boota.toml` that
+`.ci/run` made from a fresh clone, with an empty HOME, on the circuits and benches of this revision.
 
 | Row | Limit | Worst, schematic | Where |
 |---|---|---|---|
@@ -51,7 +52,9 @@ ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) of one run of `signoff run s
 | gain_cold_stretch (stretch) | at least 95 dB | 91.3 dB, missed | ss_1v62_m40 |
 | model_agreement, sequencer_bench, sequencer_reset, flow_* |  | not built yet (pending) |  |
 
-That run took 9.0 minutes on 5 cores (44 CPU minutes); the whole CI run, from a fresh clone with the build and the tests, took CI_TIME. One settle run at ss_1v62_m40 took 64 s of CPU (the deck that `signoff sim signoff/boota.toml settle --corner ss_1v62_m40` writes, timed alone).
+That CI run took 7 minutes 3 seconds of wall time on 8 cores, of which `signoff run` took 417 s. One
+settle run at ss_1v62_m40 took 67 s of CPU (its deck from `signoff sim signoff/boota.toml settle --corner
+ss_1v62_m40`, run alone).
 
 ## Ports of boota
 
