@@ -268,3 +268,17 @@ least gain over swing at 1.62 V was 81.6 dB and 81.3 dB at ff and 125 C (81.9 dB
 against 80 dB (``signoff sim signoff/boota.toml swing --corner ff_1v98_125,tt_1v80_27 --at vdd=1.62
 --at temp=-40,125 --at cm_shift=0.006,0.01``). Cancelling the switch charge, for example with half-size
 dummy gates on the cmfb node, is open.
+
+Release from reset with an unrefreshed CMFB
+-------------------------------------------
+
+Reset holds ph1 high and ph2 low, so Cr is not refreshed while rst_n is low. bench/reset_release.sp holds
+rst_n low for 1 us with Cs and Cr preset 0.45 V short of the refreshed charge (the source vpreset in the
+servo, applied after the first operating point), releases it, and runs 45 periods at tt_1v62_m40
+(``signoff sim bench/project.toml reset_release --corner tt_1v62_m40``, 22 minutes). The output common
+mode started at 0.340 V against 0.794 V final. The first ph2 after release barely moved it, since Cr keeps
+its old charge until that ph2 refreshes it, and from then on the error fell by 0.80 a period, Cs over Cs
+plus Cr. The error was 182 mV after 5 periods and under 1 mV from the 28th period on (29th against the
+settled value of bench/cm_clocked.sp). A 0.8 V error, about the largest the outputs allow, needs 31
+periods by the same rate, so the port table gives 32 periods after every release of rst_n or restart of
+the clock.

@@ -119,6 +119,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - Reset stops the CMFB refresh, so a user who waits after power-up with rst_n low converts before
        the common mode has settled.
      - moderate
-     - The port table states that the outputs are valid 30 periods after every reset release or clock
-       restart.
-     - Project deck bench/reset_release.sp, one run outside CI, result in the design notes.
+     - The port table states that the outputs are valid 32 periods after every reset release or clock
+       restart, not after power-up.
+     - Project deck bench/reset_release.sp, one run at tt_1v62_m40 outside CI: 28 periods from a
+       0.45 V error (design notes).

@@ -70,8 +70,10 @@ ss_1v62_m40`, run alone).
 
 A stage period is 16 master clocks. ph1 (sampling) lasts 6 clocks and ph2 (amplification) 8, with one clock
 of non-overlap before each. The CMFB refreshes its capacitors only during ph2, and reset holds ph1 high and
-ph2 low, so no refresh happens while rst_n is low or the clock is stopped. The outputs are valid 30 stage
-periods after every release of rst_n and every restart of the clock, not after power-up.
+ph2 low, so no refresh happens while rst_n is low or the clock is stopped. The outputs are valid 32 stage
+periods (12.8 us at 40 MHz) after every release of rst_n and every restart of the clock, not after
+power-up. After release the first period leaves the common-mode error as it was, and each later one
+removes a fifth of it, so the largest error, about 0.8 V, falls under 1 mV after 31 periods.
 
 ## Use
 
