@@ -85,5 +85,11 @@ let vocm_last_step_mv = 1000*(ends[periods - 1] - ends[periods - 2])
 echo "vocm_first_v = $&vocm_first_v"
 echo "vocm_settled_v = $&vocm_settled_v"
 echo "vocm_last_step_mv = $&vocm_last_step_mv"
+
+* the first point holds the servo's preset, the level the open-loop decks measure at
+let vocm_servo_v = vocm[0]
+let vocm_shift_mv = 1000*(vocm_settled_v - vocm_servo_v)
+echo "vocm_servo_v = $&vocm_servo_v"
+echo "vocm_shift_mv = $&vocm_shift_mv"
 .endc
 .end

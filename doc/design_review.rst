@@ -113,13 +113,13 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - Measured: the clocked common mode settles 1.8 mV to 6.0 mV above the servo's, not below it. The
        swing deck's cm_shift raises the held level; at 6 mV and 10 mV the least gain over swing stays at
        81.3 dB or more. Cancelling the switch charge is open and listed in signoff/pending.
-     - Project deck bench/cm_clocked.sp (``make cmcheck``) at the six 1.62 V cases against vocm_v of
-       bench swing; results in the design notes.
+     - Row cm_clocked_agreement of bench/project.toml (bench cm_clocked, ``make cmcheck``) at the six
+       1.62 V cases, outside CI; results in the design notes.
    * - C3
      - Reset stops the CMFB refresh, so a user who waits after power-up with rst_n low converts before
        the common mode has settled.
      - moderate
      - The port table states that the outputs are valid 32 periods after every reset release or clock
        restart, not after power-up.
-     - Project deck bench/reset_release.sp, one run at tt_1v62_m40 outside CI: 28 periods from a
-       0.45 V error (design notes).
+     - Row reset_release_periods of bench/project.toml (bench reset_release), one run at tt_1v62_m40
+       outside CI: 28 periods from a 0.45 V error (design notes).
