@@ -266,8 +266,13 @@ The clocked common mode sits above the servo's, not below, and misses the 5 mV a
 ff. The swing deck takes a parameter cm_shift that raises the held common mode; with 6 mV and 10 mV the
 least gain over swing at 1.62 V was 81.6 dB and 81.3 dB at ff and 125 C (81.9 dB and 81.9 dB at -40 C),
 against 80 dB (``signoff sim signoff/boota.toml swing --corner ff_1v98_125,tt_1v80_27 --at vdd=1.62
---at temp=-40,125 --at cm_shift=0.006,0.01``). Cancelling the switch charge, for example with half-size
-dummy gates on the cmfb node, is open.
+--at temp=-40,125 --at cm_shift=0.006,0.01``).
+
+One attempt to cut the shift doubled Cr to two units, so that a refresh error of the ph2 gates would
+shrink by half. The shift grew instead, to 7.5 mV at ff_1v62_m40 and 6.5 mV at ff_1v62_125 (bench
+cm_clocked on that variant), so the charge does not come from the refresh gates alone; the ph1 gates and
+the stage's own output reset gate, which open at the ph1 to ph2 edge, remain to be separated. Cr stays at
+one unit, and the shift stays open in signoff/pending.
 
 Release from reset with an unrefreshed CMFB
 -------------------------------------------
