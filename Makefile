@@ -46,7 +46,7 @@ sim: build
 mc: build
 	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
 
-# project decks that hold no row, at the six 1.62 V cases and at ss_1v62_m40
+# project decks and the project's own rows, at the six 1.62 V cases and at ss_1v62_m40
 CASES_1V62 := tt_1v62_m40,tt_1v62_125,ss_1v62_m40,ss_1v62_125,ff_1v62_m40,ff_1v62_125
 
 margins: build

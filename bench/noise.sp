@@ -2,6 +2,11 @@ boota input-referred noise from .noise across the differential output, sequencer
 .include boota_open.spice
 .include nodeset_open.spice
 
+* the noise analysis adds source and drain resistance nodes to the devices and finds its own operating
+* point, which gmin stepping reaches at ss_1v62_125 only from 1e-11 S (100 GOhm per junction, far below
+* the outputs' own 40 nS)
+.options gmin=1e-11
+
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
 vclk clk 0 0
@@ -19,16 +24,7 @@ cservo corr 0 1
 * cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
 * the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-* the noise analysis adds source and drain resistance nodes to the devices and finds its own operating
-* point, which gmin stepping reaches at ss_1v62_125 only from 1e-11 S (100 GOhm per junction, far below
-* the outputs' own 40 nS)
-.options gmin=1e-11
-
-* the noise analysis sets the circuit up again without the starting guesses, so the servo's result is held
-* by vcmhold for it
-vcmhold cmhold 0 0.7
-vcmsel cmsel 0 1
-ecm cmset 0 vol='v(cmsel)*(0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)) + (1 - v(cmsel))*v(cmhold)'
+ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
 lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
@@ -56,9 +52,6 @@ alter vbnref dc = $&vbn_op
 op
 let vocm = 0.5*(v(outp)+v(outn))
 echo "vocm_v = $&vocm"
-let cmfb_op = v(cmfb)
-alter vcmhold dc = $&cmfb_op
-alter vcmsel dc = 0
 * one point at 1 MHz, since meas does not work on noise analysis
 noise v(outp,outn) vac lin 1 1e6 1e6
 let vn_1mhz_nv = inoise_spectrum*1e9
