@@ -17,8 +17,9 @@ Cascode generators off their targets
 
 The first vcn diode (W 1, L 2) put vrefn at 0.38 V and the first vcp diode (W 1, L 1) put vrefp at
 1.10 V at tt, far from 50 mV to 80 mV above each source's saturation voltage. Resized lone diodes
-(vcn W 2.2, L 2; vcp W 0.6, L 0.15) met the target at tt, but their margins spread with temperature: the
-N replica from 52 mV to 94 mV and the P replica from 33 mV to 132 mV over the five corners, because a lone
+(vcn W 2.2, L 2; vcp W 0.6, L 0.15) met the target at tt, but their margins spread with temperature: in
+a bias-only ngspice deck on the kit's .lib the N replica ran from 52 mV to 94 mV and the P replica from
+33 mV to 132 mV over the five corners, because a lone
 diode's overdrive follows mobility at its own density and not the source's vdsat.
 
 That spread failed the row gain_swing at ff with 1.62 V: 75.4 dB at 125 C and 77.7 dB at -40 C against
@@ -74,7 +75,7 @@ Output common mode 43 mV low
 ----------------------------
 
 With the CMFB servo holding output CM minus cmfb at vcm minus vbn, the output common mode sat at 0.757 V
-at every corner instead of 0.8 V. The PMOS sources run at 0.2 V of Vsd, where they deliver about 6.5% less
+at every corner instead of 0.8 V (bench ac, ``signoff sim`` at the five corners). The PMOS sources run at 0.2 V of Vsd, where they deliver about 6.5% less
 than the bias ratio of 13 predicts from the core diode at 1.1 V, so the steered sinks take 17 uA less and
 their gate sits 43 mV below vbn. The sources are now 430 um wide instead of 400 um, which puts the output
 common mode at 0.797 V at tt. The mismatch spread of the output common mode remains (sigma 20 mV over 30 samples at tt with these
