@@ -1,7 +1,7 @@
 * starting guesses for the operating point of xcore, xbias and xseq, the sequencer at its reset state
 * without them gmin and source stepping fail, through the flip-flops and the bias, whose zero-current state is stable
 .nodeset v(vbn)=0.69 v(vbp)={vdd-1.13} v(vcn)=0.94 v(vcp)={vdd-1.09}
-+ v(vrefn)=0.18 v(vrefp)={vdd-0.22} v(xbias.sense)={vdd}
++ v(vrefn)=0.18 v(vrefp)={vdd-0.22} v(xbias.kick)=0
 + v(outp)=0.8 v(outn)=0.8
 + v(xcore.foldp)={vdd-0.22} v(xcore.foldn)={vdd-0.22} v(xcore.sinkp)=0.18 v(xcore.sinkn)=0.18
 + v(ph1)={vdd} v(ph1_b)=0 v(ph2)=0 v(ph2_b)={vdd}

@@ -1,7 +1,7 @@
 * starting guesses for the operating point of boota_open as xdut, the sequencer at its reset state
 * without them gmin and source stepping fail, through the flip-flops and the bias, whose zero-current state is stable
 .nodeset v(vbn)=0.69 v(xdut.vbp)={vdd-1.13} v(xdut.vcn)=0.94 v(xdut.vcp)={vdd-1.09}
-+ v(xdut.vrefn)=0.18 v(xdut.vrefp)={vdd-0.22} v(xdut.xbias.sense)={vdd}
++ v(xdut.vrefn)=0.18 v(xdut.vrefp)={vdd-0.22} v(xdut.xbias.kick)=0
 + v(outp)=0.8 v(outn)=0.8 v(cmfb)=0.69
 + v(xdut.bnp)=0.93 v(xdut.bnn)=0.93 v(xdut.bpp)={vdd-1.09} v(xdut.bpn)={vdd-1.09}
 + v(xdut.xcore.foldp)={vdd-0.22} v(xdut.xcore.foldn)={vdd-0.22} v(xdut.xcore.sinkp)=0.18 v(xdut.xcore.sinkn)=0.18

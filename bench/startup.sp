@@ -17,10 +17,12 @@ set worst_leg = 0
 foreach ramp 100n 5u
   alterparam ramp=$ramp
   reset
-  save @m.xdut.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xbias.xmkick.msky130_fd_pr__nfet_01v8[id]
   tran 10n 15u 0 10n uic
   let core = @m.xdut.xbias.xmcore.msky130_fd_pr__nfet_01v8[id]
-  let leg = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__pfet_01v8[id])
+  * both start-up legs, the one into vbn and the one on vbp
+  let leg = abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xmkick.msky130_fd_pr__nfet_01v8[id])
   let last = length(core) - 1
   let final = core[last]
   * half of the 20 uA design current, so a dead or stuck core reads as never started

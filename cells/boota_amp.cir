@@ -5,14 +5,14 @@ xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ; matched to xm1
 * tail
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ; 200 uA at the 2 uA/um sink density
 * pmos sources
-xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=430 l=1 nf=20 ; 260 uA, 1.3 times the tail, 7% over the bias ratio for its 0.2 V drain level
-xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=430 l=1 nf=20 ; matched to xm4
+xm4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=860 l=1 nf=40 ; 260 uA, 1.3 times the tail, at vbp's 0.3 uA/um so its vdsat leaves the cascode room at 1.2 V out hot
+xm5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=860 l=1 nf=40 ; matched to xm4
 * pmos cascodes, source-tied wells
-xm6 outp gpcp foldp foldp sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ; 160 uA at 2 uA/um, so its vdsat leaves room at 1.15 V out at ff hot, short l so its gate stays above 0.25 V at ss cold
-xm7 outn gpcn foldn foldn sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ; matched to xm6
+xm6 outp gpcp foldp foldp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ; 160 uA at 0.7 uA/um, so its vdsat leaves room at 1.2 V out at ff hot, short l so its gate stays above 0.25 V at ss cold
+xm7 outn gpcn foldn foldn sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ; matched to xm6
 * nmos cascodes
-xm8 outp gncp sinkp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ; 160 uA at 4 uA/um
-xm9 outn gncn sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ; matched to xm8
+xm8 outp gncp sinkp vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ; 160 uA at 2 uA/um, room at 0.41 V out hot
+xm9 outn gncn sinkn vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ; matched to xm8
 * nmos sinks
 xm10 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ; fixed 120 uA share
 xm11 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ; matched to xm10

@@ -1,6 +1,6 @@
 .subckt boota_booster_n vdd vss in ref out vbn vbp vcn vcp
 * tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ; 20 uA from vbp at the core's density
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ; 20 uA from vbp at the core's density
 * input pair
 xin1 fold1 in tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ; pmos pair at L 0.15, low Vsg so its tail stays 0.4 V above vrefn near 0.2 V
 xin2 fold2 ref tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ; matched to xin1, gate at vrefn
@@ -11,8 +11,8 @@ xsink2 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ; matched to xsin
 xcasn1 out vcn fold1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ; 10 uA folded at 4 uA/um, as the amp's nmos cascodes
 xcasn2 diode vcn fold2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ; matched to xcasn1
 * cascoded mirror
-xcasp1 out vcp top1 top1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ; cascode of the pmos mirror, raises the output resistance
-xcasp2 diode vcp top2 top2 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ; matched to xcasp1
+xcasp1 out vcp top1 top1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ; cascode of the pmos mirror at 0.3 uA/um, low vsg leaves the mirror its room
+xcasp2 diode vcp top2 top2 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ; matched to xcasp1
 xmir1 top1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=2 ; pmos mirror output, L 0.35 keeps its pole above the loop's unity gain
 xmir2 top2 diode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=2 ; diode of the mirror, matched to xmir1
 * loop compensation

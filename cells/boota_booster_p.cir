@@ -6,8 +6,8 @@ xtailcas tail vcn tailsink vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ; holds th
 xin1 fold1 in tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ; nmos pair at L 0.5, low Vgs so its tail stays 0.3 V up with the input near vrefp
 xin2 fold2 ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ; matched to xin1, gate at vrefp
 * sources
-xsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=1 nf=2 ; 20 uA from vbp at the core's density
-xsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=1 nf=2 ; matched to xsrc1
+xsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62 l=1 nf=4 ; 20 uA from vbp at the core's density
+xsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62 l=1 nf=4 ; matched to xsrc1
 * pmos cascodes
 xcasp1 out vcp fold1 fold1 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ; 8 uA folded, L 0.15 so it stays on with its source near vdd at ss cold
 xcasp2 diode vcp fold2 fold2 sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ; matched to xcasp1
