@@ -10,9 +10,10 @@ vclk clk 0 0
 vrst rst_n 0 0
 vcmi cmi 0 1.2
 
-* differential input held by the output servo, which acts only at dc
-einp inp cmi vol='0.5*v(corr)'
-einn inn cmi vol='-0.5*v(corr)'
+* differential input held by the output servo, which acts only at dc, and the main loop's ac drive
+vac ac 0 dc 0 ac 0
+einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
+einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
 eservo servo 0 vol='-2000*(v(outp)-v(outn))'
 lservo servo corr 1e12
 cservo corr 0 1
@@ -170,5 +171,27 @@ if $margin_pn < pm_deg
 end
 echo "pm_deg = $&pm_deg"
 echo "ugb_mhz = $&ugb_mhz"
+
+* main loop with every booster loop closed; its closed-loop bandwidth takes the feedback factor as
+* cf over cf plus cs, 1/3, which leaves out the input pair's capacitance, so the ratio below errs low
+alter vac acmag=1
+ac dec 20 1e3 3e9
+let main_db = db((v(outp)-v(outn))/v(ac))
+meas ac ugb_main when main_db=0
+let closed_loop_mhz = ugb_main/3e6
+let booster_least_mhz = $crossing_np
+if $crossing_nn < booster_least_mhz
+  let booster_least_mhz = $crossing_nn
+end
+if $crossing_pp < booster_least_mhz
+  let booster_least_mhz = $crossing_pp
+end
+if $crossing_pn < booster_least_mhz
+  let booster_least_mhz = $crossing_pn
+end
+let ugb_ratio = booster_least_mhz/closed_loop_mhz
+echo "closed_loop_mhz = $&closed_loop_mhz"
+echo "booster_least_mhz = $&booster_least_mhz"
+echo "ugb_ratio = $&ugb_ratio"
 .endc
 .end

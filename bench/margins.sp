@@ -97,6 +97,8 @@ set devices = (
 + bias_xmcn xbias.xmcn nfet
 + bias_xmcpsnk xbias.xmcpsnk nfet
 + bias_xmcp xbias.xmcp pfet
++ bias_xmcprsnk xbias.xmcprsnk nfet
++ bias_xmcpr xbias.xmcpr pfet
 + bias_xmrn xbias.xmrn nfet
 + bias_xmrncas xbias.xmrncas nfet
 + bias_xmrnload xbias.xmrnload pfet

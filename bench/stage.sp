@@ -12,8 +12,9 @@ vclk clkin 0 pulse(0 {vdd} 12.5n 1n 1n 11.5n 25n)
 rclk clkin clk 100
 vrst rst_n 0 pwl(0 0 5n 0 5.5n {vdd})
 
-* input alternates between +0.25 V and -0.25 V differential, changing while the sampling switches are open
-vsrc vid 0 pwl(0 0.25 250n 0.25 255n -0.25 650n -0.25 655n 0.25 1050n 0.25 1055n -0.25)
+* input alternates between +0.35 V and -0.35 V differential, so the outputs cover the 1.4 Vpp swing,
+* changing while the sampling switches are open
+vsrc vid 0 pwl(0 0.35 250n 0.35 255n -0.35 650n -0.35 655n 0.35 1050n 0.35 1055n -0.35)
 esp srcp_ideal cmi vol='0.5*v(vid)'
 esn srcn_ideal cmi vol='-0.5*v(vid)'
 rsp srcp_ideal srcp 1k
@@ -42,8 +43,9 @@ xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ph1: sample the input, reset the summing nodes and the outputs
-xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
-xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
+* at ss, 1.62 V, -40 C only the pfet conducts at the lowest input (1.025 V), so it is wide
+xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=40 wp=80
+xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=40 wp=80
 xrsp sump cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40
@@ -77,8 +79,8 @@ meas tran vod3 find vod at=1162n
 meas tran vod4 find vod at=1562n
 meas tran vocm_v find vocm at=1162n
 meas tran idd_avg avg idd from=762.5n to=1162.5n
-let gain23 = (vod3 - vod2)/0.5
-let gain34 = (vod3 - vod4)/0.5
+let gain23 = (vod3 - vod2)/0.7
+let gain34 = (vod3 - vod4)/0.7
 let error23 = 100*abs(gain23/2 - 1)
 let error34 = 100*abs(gain34/2 - 1)
 let gain_error_pct = error23

@@ -16,7 +16,7 @@ xcasp2 diode vcp top2 top2 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ; matched to
 xmir1 top1 diode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=2 ; pmos mirror output, L 0.35 keeps its pole above the loop's unity gain
 xmir2 top2 diode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=2 ; diode of the mirror, matched to xmir1
 * loop compensation
-xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, puts the loop's unity gain near 30 to 60 MHz, below the folding-node pole
+xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, puts the loop's unity gain near 45 to 75 MHz, above 1.2 times the closed-loop bandwidth and below the folding-node pole
 * wiring
 cwout out vss 10f ; estimated wire load
 cwtail tail vss 5f ; estimated wire load

@@ -47,37 +47,37 @@ C {lab_pin.sym} 1580 120 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 1620 150 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1620 120 0 0 {name=l12 lab=vss}
 T {200 uA at the 2 uA/um sink density} 1690 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=m4 W=430 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 120 0 0 {name=m4 W=860 L=1 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 150 0 0 {name=l13 lab=foldp}
 C {lab_pin.sym} 2280 120 0 1 {name=l14 lab=vbp}
 C {lab_pin.sym} 2320 90 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 2320 120 0 0 {name=l16 lab=vdd}
-T {260 uA, 1.3 times the tail, 7% over the bias ratio for its 0.2 V drain level} 2390 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=m5 W=430 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+T {260 uA, 1.3 times the tail, at vbp's 0.3 uA/um so its vdsat leaves the cascode room at 1.2 V out hot} 2390 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=m5 W=860 L=1 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=foldn}
 C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 220 310 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 340 0 0 {name=l20 lab=vdd}
 T {matched to xm4} 290 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=m6 W=80 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=m6 W=240 L=0.15 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 880 340 0 1 {name=l22 lab=gpcp}
 C {lab_pin.sym} 920 310 0 0 {name=l23 lab=foldp}
 C {lab_pin.sym} 920 340 0 0 {name=l24 lab=foldp}
-T {160 uA at 2 uA/um, so its vdsat leaves room at 1.15 V out at ff hot, short l so its gate stays above 0.25 V at ss cold} 990 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=m7 W=80 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+T {160 uA at 0.7 uA/um, so its vdsat leaves room at 1.2 V out at ff hot, short l so its gate stays above 0.25 V at ss cold} 990 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 340 0 0 {name=m7 W=240 L=0.15 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1580 340 0 1 {name=l26 lab=gpcn}
 C {lab_pin.sym} 1620 310 0 0 {name=l27 lab=foldn}
 C {lab_pin.sym} 1620 340 0 0 {name=l28 lab=foldn}
 T {matched to xm6} 1690 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 340 0 0 {name=m8 W=40 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 340 0 0 {name=m8 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 310 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 2280 340 0 1 {name=l30 lab=gncp}
 C {lab_pin.sym} 2320 370 0 0 {name=l31 lab=sinkp}
 C {lab_pin.sym} 2320 340 0 0 {name=l32 lab=vss}
-T {160 uA at 4 uA/um} 2390 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=m9 W=40 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {160 uA at 2 uA/um, room at 0.41 V out hot} 2390 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=m9 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 180 560 0 1 {name=l34 lab=gncn}
 C {lab_pin.sym} 220 590 0 0 {name=l35 lab=sinkn}

@@ -21,7 +21,7 @@ C {iopin.sym} -200 160 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -200 180 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -200 200 0 0 {name=p8 lab=vcn}
 C {iopin.sym} -200 220 0 0 {name=p9 lab=vcp}
-C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=tail W=30 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=tail W=60 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 150 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 180 120 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 90 0 0 {name=l3 lab=vdd}
@@ -63,13 +63,13 @@ C {lab_pin.sym} 1580 340 0 1 {name=l26 lab=vcn}
 C {lab_pin.sym} 1620 370 0 0 {name=l27 lab=fold2}
 C {lab_pin.sym} 1620 340 0 0 {name=l28 lab=vss}
 T {matched to xcasn1} 1690 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=casp1 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=casp1 W=30 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 2280 340 0 1 {name=l30 lab=vcp}
 C {lab_pin.sym} 2320 310 0 0 {name=l31 lab=top1}
 C {lab_pin.sym} 2320 340 0 0 {name=l32 lab=top1}
-T {cascode of the pmos mirror, raises the output resistance} 2390 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=casp2 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cascode of the pmos mirror at 0.3 uA/um, low vsg leaves the mirror its room} 2390 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=casp2 W=30 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 590 0 0 {name=l33 lab=diode}
 C {lab_pin.sym} 180 560 0 1 {name=l34 lab=vcp}
 C {lab_pin.sym} 220 530 0 0 {name=l35 lab=top2}
@@ -87,10 +87,10 @@ C {lab_pin.sym} 1580 560 0 1 {name=l42 lab=diode}
 C {lab_pin.sym} 1620 530 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 560 0 0 {name=l44 lab=vdd}
 T {diode of the mirror, matched to xmir1} 1690 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 560 0 0 {name=comp W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 560 0 0 {name=comp W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 530 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 2300 590 0 0 {name=l46 lab=vss}
-T {0.3 pF, puts the loop's unity gain near 30 to 60 MHz, below the folding-node pole} 2390 550 0 0 0.2 0.2 {}
+T {0.2 pF, puts the loop's unity gain near 45 to 75 MHz, above 1.2 times the closed-loop bandwidth and below the folding-node pole} 2390 550 0 0 0.2 0.2 {}
 C {capa.sym} 200 780 0 0 {name=cwout m=1 value=10f}
 C {lab_pin.sym} 200 750 0 0 {name=l47 lab=out}
 C {lab_pin.sym} 200 810 0 0 {name=l48 lab=vss}

@@ -45,13 +45,13 @@ C {lab_pin.sym} 2280 120 0 1 {name=l14 lab=ref}
 C {lab_pin.sym} 2320 150 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 2320 120 0 0 {name=l16 lab=vss}
 T {matched to xin1, gate at vrefp} 2390 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=src1 W=31 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=src1 W=62 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=fold1}
 C {lab_pin.sym} 180 340 0 1 {name=l18 lab=vbp}
 C {lab_pin.sym} 220 310 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 340 0 0 {name=l20 lab=vdd}
 T {20 uA from vbp at the core's density} 290 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=src2 W=31 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=src2 W=62 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l21 lab=fold2}
 C {lab_pin.sym} 880 340 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 920 310 0 0 {name=l23 lab=vdd}
