@@ -16,7 +16,7 @@ SIM_BENCHES := ac swing settle noise
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build schematics sim mc test unit margins switches cmcheck clean
+.PHONY: build schematics sim mc test unit margins switches cmcheck placement clean
 
 build: $(NETLISTS) build/seq/boota_sequencer.spice
 
@@ -41,10 +41,12 @@ build/seq/boota_sequencer.spice: build/seq/boota_sequencer.v tools/netlist_to_sp
 
 sim: build
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
+# offset samples at typical, then the gain rows' own samples at the 1.62 V cases
 mc: build
 	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
+	signoff sim signoff/boota.toml ac swing --out build/signoff/mc_gain | tee build/mc_gain.txt
 
 # project decks and the project's own rows, at the six 1.62 V cases and at ss_1v62_m40
 CASES_1V62 := tt_1v62_m40,tt_1v62_125,ss_1v62_m40,ss_1v62_125,ff_1v62_m40,ff_1v62_125
@@ -58,6 +60,10 @@ switches: build
 cmcheck: build
 	signoff sim bench/project.toml cm_clocked --corner $(CASES_1V62) | tee build/cm_clocked.txt
 	signoff sim bench/project.toml reset_release --corner tt_1v62_m40 | tee build/reset_release.txt
+
+# booster placement at the corners and the fast low-supply cases, start-up at its passive crossing
+placement: build
+	signoff sim bench/project.toml booster startup | tee build/placement.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
