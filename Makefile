@@ -9,21 +9,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SIM_BENCHES := ac swing settle noise
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build schematics sim mc test unit margins switches cmcheck placement clean
+.PHONY: build sim mc test unit margins switches cmcheck placement clean
 
 build: $(NETLISTS) build/seq/boota_sequencer.spice
-
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: cells/%.cir tools/cir2sch.py
-	$(PYTHON) tools/cir2sch.py $< $@
 
 # xschem runs that start together can fail where HOME has no .xschem, so make it first
 build/netlist/%.spice: xschem/%.sch
