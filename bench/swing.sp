@@ -27,6 +27,10 @@ lcm cmset cmfb 1e12
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
 
+* some mismatch samples at ff, 1.62 V, -40 C lose the operating point of one swing level with the default gmin;
+* 1e-11 S on each junction lets gmin stepping converge and is far below the outputs' own conductance
+.options gmin=1e-11
+
 * next stage on each output: 2 pF, then cf in series with cs
 xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
