@@ -17,7 +17,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: build sim mc test unit margins switches cmcheck placement clean
 
-build: $(NETLISTS) build/seq/boota_sequencer.spice
+LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
+
+build: $(NETLISTS) build/netlist/boota_core.spice build/netlist/boota_bias_plain.spice build/seq/boota_sequencer.spice
+
+# boota_core's schematic holds every leaf below it, with the leaves' .subckt lines that xschem comments out
+build/netlist/boota_core.spice: $(LEAVES:%=build/netlist/%.spice) spice/boota_core.spice
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $(LEAVES:%=build/netlist/%.spice) > $@
+	cat spice/boota_core.spice >> $@
+
+# the core bench takes its bias from a plain copy, so that its only listed cell is boota_core
+build/netlist/boota_bias_plain.spice: build/netlist/boota_bias.spice
+	sed 's/^\*\*\.subckt boota_bias /.subckt boota_bias_plain /; s/^\*\*\.ends/.ends/' $< > $@
 
 # xschem runs that start together can fail where HOME has no .xschem, so make it first
 build/netlist/%.spice: xschem/%.sch
