@@ -42,8 +42,8 @@ xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ph1 sampling and reset
-xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
-xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=10 wp=20
+xsip srcp botp ph1_late ph1_b_late vdd 0 stage_tg wn=40 wp=80
+xsin srcn botn ph1_late ph1_b_late vdd 0 stage_tg wn=40 wp=80
 xrsp sump cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
 xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40

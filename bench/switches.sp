@@ -1,4 +1,4 @@
-boota switch on-resistance from 0.3 V to 1.2 V, with each rc against its phase
+boota switch on-resistance from 0.3 V to 1.4 V, with each rc against its phase
 .include stage_switch.spice
 
 vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ vlevel level 0 0.3
 * the cmfb gates copy their sizes from boota_cmfb (nfet and pfet 4/0.15)
 xcmfb level cmfb_b on on_b vdd 0 stage_tg wn=4 wp=4
 vdcmfb cmfb_b level 1m
-xsample level sample_b on on_b vdd 0 stage_tg wn=10 wp=20
+xsample level sample_b on on_b vdd 0 stage_tg wn=40 wp=80
 vdsample sample_b level 1m
 xsum level sum_b on on_b vdd 0 stage_tg wn=10 wp=40
 vdsum sum_b level 1m
@@ -17,7 +17,7 @@ xout level out_b on on_b vdd 0 stage_tg wn=40 wp=40
 vdout out_b level 1m
 
 .control
-dc vlevel 0.3 1.2 0.05
+dc vlevel 0.3 1.4 0.025
 * capacitance each switch charges, and the 150 ns sampling phase at 40 MHz
 let r_cmfb = 1m/abs(i(vdcmfb))
 let r_sample = 1m/abs(i(vdsample))
@@ -45,5 +45,10 @@ echo "rc_share_cmfb = $&worst_cmfb"
 echo "rc_share_sample = $&worst_sample"
 echo "rc_share_sum = $&worst_sum"
 echo "rc_share_out = $&worst_out"
+
+* the sampling gates see only the stage's inputs, 1.2 V plus or minus 0.175 V
+let sample_inputs = share_sample*(v(level) ge 1.02)
+let worst_sample_inputs = vecmax(sample_inputs)
+echo "rc_share_sample_inputs = $&worst_sample_inputs"
 .endc
 .end
