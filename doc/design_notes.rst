@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from
-the schematic with estimated wire loads, run through ``signoff sim`` unless a note says otherwise.
+Each entry is a failure met while the design was built, with its cause and the fix, or a run made outside
+CI with its command. Figures come from the schematic with estimated wire loads, run through ``signoff sim``
+unless a note says otherwise. The entries up to "Release from reset with an unrefreshed CMFB" belong to the
+first cut; the later ones to the headroom revision.
 
 Bias core stuck at the start-up current
 ---------------------------------------
@@ -288,3 +290,216 @@ plus Cr. The error was 182 mV after 5 periods and under 1 mV from the 28th perio
 settled value of bench/cm_clocked.sp). A 0.8 V error, about the largest the outputs allow, needs 31
 periods by the same rate, so the port table gives 32 periods after every release of rst_n or restart of
 the clock.
+
+Leaf schematics drawn by hand
+-----------------------------
+
+The first cut's xschem files were typed out by a script from SPICE device lists as a grid of symbols with a
+label on every pin. boota_amp, boota_booster_n, boota_booster_p and boota_cmfb were then drawn by hand
+with wires (supplies at top and bottom, signal left to right, matched halves mirrored), each size's reason
+beside its device and the typical operating point beside the nets, and the device lists were removed. Each
+new netlist was compared once with the first cut's netlist of the same cell in Netgen with the kit's setup
+(``netgen -batch lvs``), and the sorted device lines of the two netlists were compared as text, since
+Netgen treats the kit's transistors as black boxes and does not compare their sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netgen
+     - Devices, nets
+     - Device lines
+   * - boota_amp
+     - match uniquely
+     - 20, 18
+     - equal
+   * - boota_booster_n
+     - match uniquely
+     - 17, 15
+     - equal
+   * - boota_booster_p
+     - match uniquely
+     - 16, 14
+     - equal
+   * - boota_cmfb
+     - match uniquely
+     - 23, 15 (the ten MIM units merged into four parallel groups)
+     - equal
+
+boota_bias was drawn after the headroom revision below changed its topology, so its drawing was compared
+with the revised device list in the same way (30 devices, 16 nets, match uniquely, device lines equal). The
+sizes of the other four cells were then changed in the drawings, and each was compared again with the
+revised device list (same results). Once the core was drawn, the four drawn leaves lost their estimated
+wire-load capacitors.
+
+Gain at 1.62 V
+--------------
+
+The first cut met dc_gain at its five corners, but with the supply at 1.62 V the gain fell to 82.4 dB at
+ff and -40 C, and the least gain over the 1.4 Vpp swing there was 81.9 dB
+(``signoff sim signoff/boota.toml ac swing --samples 0``). Swapping one change at a time in that
+netlist showed that the PMOS sources set it: 52 mV above saturation at 1.62 V against 124 mV at 1.98 V.
+Two causes were found. The P replica's cascode and the vcp diode are both L 0.15 devices, and the replica
+cascode's Vsd moves one for one with the supply, so drain-induced barrier lowering moves its Vsg by about
+27 mV each way between 1.62 V and 1.98 V, and vrefp with it. And every PMOS on vbp ran at 0.65 uA/um, so the
+sources' own vdsat left little room. A larger drop alone gained the cold case and lost the hot one, where the
+PMOS cascode leaves saturation at 1.15 V out.
+
+Seven designs were run at ff, 1.62 V, both temperatures (ac deck for the gain at zero swing, swing deck for
+the least gain over the swing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - -40 C
+     - 125 C over swing
+   * - first cut
+     - 82.4 dB
+     - 82.0 dB
+   * - vcp resistor 12 kOhm to 14.6 kOhm
+     - 87.4 dB
+     - 77.8 dB
+   * - vbp at half density (every PMOS on vbp twice as wide), PMOS cascodes W 160
+     - 88.9 dB
+     - 81.2 dB
+   * - as above, PMOS cascodes W 240, vcp resistor back at 12 kOhm
+     - 85.2 dB
+     - 85.7 dB
+   * - as above, vcn resistor 10.7 kOhm, NMOS cascodes W 80, N booster mirror cascodes W 30
+     - 86.4 dB
+     - 86.5 dB
+   * - as above, P replica from a generator of its own with L 0.5 diode and cascode, 13.6 kOhm
+     - 88.6 dB
+     - 88.1 dB
+   * - as above, 14.6 kOhm (kept)
+     - 89.6 dB
+     - 87.5 dB
+
+The kept design gives each P replica its level from a diode and cascode of L 0.5, whose Vsg no longer
+follows their Vsd, on a resistor of its own (vcpr); vcp still biases the boosters' L 0.15 cascodes from its
+own generator. With it, dc_gain is 89.9 dB at the worst of its twelve cases (ff, 1.62 V, -40 C) and
+gain_swing 87.8 dB (ff, 1.62 V, 125 C). Doubling vbp's width also doubled the gate capacitance that the
+start-up must charge (below).
+
+Headroom against the goals
+--------------------------
+
+bench/margins.sp now prints each device's Vds minus Vdsat against its goal: 100 mV for the PMOS sources and
+the booster mirrors and 60 mV for the sinks and booster sources when cold, 50 mV for every other device and
+for every device hot, and 50 mV for the amplifier's cascodes at the swing ends (1.20 V and 0.41 V out, a
+differential level of 0.79 V). It prints the least margin against its goal as margin_short_min_mv.
+
+Before the revision the old deck, which held every device to 50 mV at zero swing, printed the misses in
+"Headroom at 1.62 V" above; at ff, 1.62 V, -40 C the amplifier's PMOS sources sat 52 mV above saturation
+(124 mV at 1.98 V), its sinks 46 mV and the N booster's mirror 23 mV. After it, ``make margins`` (the six
+1.62 V cases) and ``signoff sim bench/project.toml margins --corner tt_1v62_m40,ss_1v62_m40,ff_1v62_m40
+--at vdd=1.98`` printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - PMOS sources (goal 100 cold)
+     - N booster mirror output (100 cold)
+     - N booster sinks (60 cold)
+     - Amplifier sinks (60 cold)
+     - Cascodes at 1.20 V and 0.41 V out (50)
+   * - tt, 1.62 V, -40 C
+     - 109
+     - over 100
+     - 56, 60
+     - 67
+     - over 50
+   * - ss, 1.62 V, -40 C
+     - 108
+     - over 100
+     - 55, 59
+     - 68
+     - over 50
+   * - ff, 1.62 V, -40 C
+     - 110
+     - 105
+     - 55, 60
+     - 65
+     - over 50
+   * - tt, ss and ff, 1.98 V, -40 C
+     - 140 to 145
+     - 160 to 174
+     - 67, 68
+     - over 60
+     - not run
+   * - tt, 1.62 V, 125 C
+     - over 50
+     - over 50
+     - over 50
+     - over 50
+     - PMOS -11, NMOS 27
+   * - ss, 1.62 V, 125 C
+     - over 50
+     - over 50
+     - over 50
+     - over 50
+     - PMOS 6, NMOS 33
+   * - ff, 1.62 V, 125 C
+     - over 50
+     - over 50
+     - over 50
+     - over 50
+     - PMOS -36, NMOS 17
+
+Every other device meets its goal. Two goals stay missed. The N booster's sinks sit up to 5 mV short of
+60 mV cold, since they copy the N replica at its density. And hot, the cascodes have no 50 mV left at the
+swing ends that the common-mode error and spread reach (1.20 V and 0.41 V out). The replica margins are
+resistor drops that grow about 1.6 times from -40 C to 125 C, as every vdsat does, so the stack that holds
+100 mV cold under the sources needs about 0.45 V hot, and 1.62 V less 1.20 V leaves 0.42 V. The gain rows
+at the specification's 1.4 Vpp (1.15 V and 0.45 V around a common mode of 0.80 V to 0.82 V) are met with the
+cascodes at the ends at these margins (gain_swing 87.8 dB, and the mismatch row below).
+
+Start-up with twice the gate on vbp
+-----------------------------------
+
+With vbp at half density, the start-up row read 14.0 us at ff_1v98_125 and 10.3 us at ff_1v98_m40 with the
+5 us ramp (``signoff sim signoff/boota.toml startup --samples 0``). A transient at ff_1v98_125 showed the
+cause: the sense inverter (a strong L 0.15 PMOS on vbp against a weak NMOS) released the kick when vbp was
+only 0.46 V below vdd, and the core then crept up from a few nA for 8 us. The start-up now senses a copy of
+the core sink (xmsense, W 4 L 1 on vbn) against a weak pull-up, and while that copy carries less than the
+pull-up the kick node holds two legs on: xmstart lifts vbn and xmkick pulls vbp down, so the sources' gate
+capacitance no longer waits on the core current. The row reads 4.85 us at worst, which is the ramp, and
+0.47 us to 0.67 us with the 100 ns ramp; the legs carry under 1e-4 % of the core current once it runs
+(row startup_release). The passive crossing of the first review (ff, res and cap high, 1.62 V, 125 C) is now
+row startup_crossing of bench/project.toml: 4.63 us (``make placement``).
+
+``signoff sim bench/project.toml supply_events --corner ff_1v62_125_rchigh,ss_1v62_m40`` ramps the supply
+in 1 ms and then dips it to 0.6 V for 5 us with 1 us edges. The core current was within 1% of its final
+value from 0.959 ms and 0.973 ms on, before the ramp ends, and it recovered within 0.48 us and 0.24 us of the
+dip's end.
+
+Booster placement against the closed loop
+-----------------------------------------
+
+The booster deck now also closes every booster loop, measures the main loop's unity-gain frequency and
+divides the least booster unity-gain frequency by the closed-loop bandwidth, taken as that frequency times
+Cf over Cf plus Cs (1/3). The input pair's capacitance is left out of the feedback factor, so the printed
+ratio errs low. With the N boosters' 0.3 pF load the ratio was 1.11 to 1.23 at the five corners, under the
+1.2 of row booster_placement in bench/project.toml. The N boosters' MIM is now 10 um by 10 um (0.2 pF), and
+``make placement`` gives 1.28 to 1.47 over the five corners and the fast 1.62 V cases, with the least booster
+phase margin 73.2 deg (row booster_phase_margin).
+
+Stage bench at 1.4 Vpp
+----------------------
+
+The stage bench now drives plus and minus 0.35 V differential, so the outputs cover the whole 1.4 Vpp, and
+each side's input reaches 1.025 V. There only the PMOS of a sampling gate conducts at ss, 1.62 V, -40 C, so
+the testbench stage's sampling gates are 40/80 (NMOS/PMOS W, L 0.15). ``make switches`` gives their RC at
+most 0.032 of the 150 ns sampling phase over the inputs' 1.025 V to 1.375 V, about 30 time constants, where
+0.001% needs 11.5. The residue gain error is 0.0069% to 0.0119% over the five corners (rows function_typical
+and function), and the supply current 0.80 mA at typical.
+
+Swing deck operating points under mismatch
+------------------------------------------
+
+The first mismatch run of gain_swing_mismatch lost the operating point of one swing level in 5 of its 60
+runs, all at ff, 1.62 V, -40 C: gmin stepping and source stepping failed, and the transient fallback left
+the output at -1.57 V. The log check failed those runs. A gmin of 1e-11 S in the swing deck, as in the noise
+deck, lets gmin stepping converge in them (sample 7 of that case then gives 89.9 dB).

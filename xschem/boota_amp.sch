@@ -6,7 +6,6 @@ S {}
 E {}
 T {boota_amp: main amplifier, nmos input pair folded into gain-boosted cascodes, cmfb-steered sinks} -100 -150 0 0 0.4 0.4 {}
 T {node levels and branch currents (this colour): tt, 1.8 V, 27 C operating point} -100 -100 0 0 0.2 0.2 {layer=8}
-T {estimated wire loads} 1180 1035 0 0 0.2 0.2 {}
 T {gm/id near 18 at 100 uA,
 150 um2 for flicker and offset} 800 620 0 1 0.2 0.2 {}
 T {101 uA, vds 1.07 V} 800 645 0 1 0.2 0.2 {layer=8}
@@ -116,21 +115,6 @@ N 1800 700 1710 700 {lab=vss}
 N 850 700 940 700 {lab=vss}
 N 1150 700 1060 700 {lab=vss}
 N 1000 900 1090 900 {lab=vss}
-N 1160 1020 1160 1150 {lab=vss}
-N 1160 1150 1250 1150 {lab=vss}
-N 1250 1150 1380 1150 {lab=vss}
-N 1380 1150 1510 1150 {lab=vss}
-N 1510 1150 1640 1150 {lab=vss}
-N 1640 1150 1770 1150 {lab=vss}
-N 1770 1150 1900 1150 {lab=vss}
-N 1900 1150 2030 1150 {lab=vss}
-N 1250 1070 1250 1090 {lab=foldp}
-N 1380 1070 1380 1090 {lab=foldn}
-N 1510 1070 1510 1090 {lab=outp}
-N 1640 1070 1640 1090 {lab=outn}
-N 1770 1070 1770 1090 {lab=sinkp}
-N 1900 1070 1900 1090 {lab=sinkn}
-N 2030 1070 2030 1090 {lab=tail}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 1020 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 820 0 1 {name=p3 lab=inp}
@@ -187,17 +171,3 @@ C {lab_pin.sym} 1710 700 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 940 700 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1060 700 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1090 900 0 1 {name=l26 lab=vss}
-C {capa.sym} 1250 1120 0 0 {name=cwfoldp m=1 value=20f}
-C {capa.sym} 1380 1120 0 0 {name=cwfoldn m=1 value=20f}
-C {capa.sym} 1510 1120 0 0 {name=cwoutp m=1 value=15f}
-C {capa.sym} 1640 1120 0 0 {name=cwoutn m=1 value=15f}
-C {capa.sym} 1770 1120 0 0 {name=cwsinkp m=1 value=10f}
-C {capa.sym} 1900 1120 0 0 {name=cwsinkn m=1 value=10f}
-C {capa.sym} 2030 1120 0 0 {name=cwtail m=1 value=10f}
-C {lab_pin.sym} 1250 1070 0 0 {name=l27 lab=foldp}
-C {lab_pin.sym} 1380 1070 0 0 {name=l28 lab=foldn}
-C {lab_pin.sym} 1510 1070 0 0 {name=l29 lab=outp}
-C {lab_pin.sym} 1640 1070 0 0 {name=l30 lab=outn}
-C {lab_pin.sym} 1770 1070 0 0 {name=l31 lab=sinkp}
-C {lab_pin.sym} 1900 1070 0 0 {name=l32 lab=sinkn}
-C {lab_pin.sym} 2030 1070 0 0 {name=l33 lab=tail}

@@ -18,7 +18,6 @@ T {mirror cascode at 0.3 uA/um, low vsg leaves the mirror room} 1280 190 0 0 0.2
 T {10 uA folded at 4 uA/um, as the amp's nmos cascodes} 1280 335 0 0 0.2 0.2 {}
 T {20 uA from vbn at the 2 uA/um sink density} 1280 480 0 0 0.2 0.2 {}
 T {0.2 pF: loop ugb near 45 to 75 MHz, above 1.2x the closed-loop bandwidth} 1605 530 0 1 0.2 0.2 {}
-T {estimated wire loads} 150 465 0 0 0.25 0.25 {}
 T {1.8 V} 8 -16 0 0 0.2 0.2 {layer=21}
 T {0.72 V} 10 64 0 0 0.2 0.2 {layer=21}
 T {0.21 V} 10 184 0 0 0.2 0.2 {layer=21}
@@ -118,11 +117,6 @@ N 1140 490 1230 490 {lab=vss}
 N 1230 490 1230 600 {lab=vss}
 N 1620 270 1620 410 {lab=out}
 N 1620 470 1620 600 {lab=vss}
-N 160 540 160 520 {lab=out}
-N 260 540 260 520 {lab=tail}
-N 360 540 360 520 {lab=fold1}
-N 460 540 460 520 {lab=fold2}
-N 560 540 560 520 {lab=diode}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 600 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 200 0 1 {name=p3 lab=in}
@@ -144,11 +138,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1120 200 0 0 {name=casp1 W=30 L=0.15 nf=2 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 920 80 0 1 {name=mir2 W=6 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 80 0 0 {name=mir1 W=6 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 440 0 0 {name=comp model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {capa.sym} 160 570 0 0 {name=cwout value=10f m=1}
-C {capa.sym} 260 570 0 0 {name=cwtail value=5f m=1}
-C {capa.sym} 360 570 0 0 {name=cwfold1 value=5f m=1}
-C {capa.sym} 460 570 0 0 {name=cwfold2 value=5f m=1}
-C {capa.sym} 560 570 0 0 {name=cwdiode value=5f m=1}
 C {lab_pin.sym} 480 200 0 1 {name=l1 lab=ref}
 C {lab_pin.sym} 180 410 0 0 {name=l2 lab=fold1}
 C {lab_pin.sym} 1100 410 0 0 {name=l3 lab=fold1}
@@ -163,8 +152,3 @@ C {lab_wire.sym} 700 410 0 0 {name=l11 lab=fold2}
 C {lab_wire.sym} 890 140 0 0 {name=l12 lab=top2}
 C {lab_wire.sym} 1190 140 0 0 {name=l13 lab=top1}
 C {lab_wire.sym} 980 270 0 0 {name=l14 lab=diode}
-C {lab_pin.sym} 160 520 0 1 {name=l15 lab=out}
-C {lab_pin.sym} 260 520 0 1 {name=l16 lab=tail}
-C {lab_pin.sym} 360 520 0 1 {name=l17 lab=fold1}
-C {lab_pin.sym} 460 520 0 1 {name=l18 lab=fold2}
-C {lab_pin.sym} 560 520 0 1 {name=l19 lab=diode}

@@ -17,7 +17,6 @@ T {20 uA from vbp at the core's density} 1310 70 0 0 0.2 0.2 {}
 T {8 uA folded, l 0.15 keeps it on near vdd at ss cold} 1310 220 0 0 0.2 0.2 {}
 T {mirror output, lets out fall to 0.25 V at ss cold} 1310 480 0 0 0.2 0.2 {}
 T {0.59 pF: loop ugb near 35 to 65 MHz, below the fold pole} 1665 530 0 1 0.2 0.2 {}
-T {estimated wire loads} 450 545 0 0 0.25 0.25 {}
 T {1.8 V} 8 -16 0 0 0.2 0.2 {layer=21}
 T {0.72 V} 8 52 0 0 0.2 0.2 {layer=21}
 T {0.79 V} 8 102 0 0 0.2 0.2 {layer=21}
@@ -112,11 +111,6 @@ N 1200 490 1290 490 {lab=vss}
 N 1290 490 1290 660 {lab=vss}
 N 1680 300 1680 410 {lab=out}
 N 1680 470 1680 660 {lab=vss}
-N 460 600 460 580 {lab=out}
-N 540 600 540 580 {lab=tail}
-N 620 600 620 580 {lab=fold1}
-N 700 600 700 580 {lab=fold2}
-N 780 600 780 580 {lab=diode}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 660 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 300 0 1 {name=p3 lab=in}
@@ -137,11 +131,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1180 230 0 0 {name=casp1 W=5 L=0.15 nf=1 mult=1 m
 C {sky130_fd_pr/nfet_01v8.sym} 980 490 0 1 {name=mir2 W=3 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 490 0 0 {name=mir1 W=3 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 440 0 0 {name=comp model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-C {capa.sym} 460 630 0 0 {name=cwout value=10f m=1}
-C {capa.sym} 540 630 0 0 {name=cwtail value=5f m=1}
-C {capa.sym} 620 630 0 0 {name=cwfold1 value=5f m=1}
-C {capa.sym} 700 630 0 0 {name=cwfold2 value=5f m=1}
-C {capa.sym} 780 630 0 0 {name=cwdiode value=5f m=1}
 C {lab_pin.sym} 480 300 0 1 {name=l1 lab=ref}
 C {lab_pin.sym} 180 130 0 0 {name=l2 lab=fold1}
 C {lab_pin.sym} 1160 130 0 0 {name=l3 lab=fold1}
@@ -153,8 +142,3 @@ C {lab_wire.sym} 260 350 0 0 {name=l8 lab=tail}
 C {lab_wire.sym} 310 455 0 0 {name=l9 lab=tailsink}
 C {lab_wire.sym} 800 130 0 0 {name=l10 lab=fold2}
 C {lab_wire.sym} 1040 300 0 0 {name=l11 lab=diode}
-C {lab_pin.sym} 460 580 0 1 {name=l12 lab=out}
-C {lab_pin.sym} 540 580 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 620 580 0 1 {name=l14 lab=fold1}
-C {lab_pin.sym} 700 580 0 1 {name=l15 lab=fold2}
-C {lab_pin.sym} 780 580 0 1 {name=l16 lab=diode}

@@ -248,21 +248,3 @@ C {lab_pin.sym} 2985 350 0 0 {name=l40 lab=ph1}
 C {lab_pin.sym} 2855 350 0 1 {name=l41 lab=ph1_b}
 T {matched to mn1} 3035 385 0 0 0.2 0.2 {}
 T {matched to mp1} 2805 385 0 1 0.2 0.2 {}
-T {estimated wire loads} 3260 580 0 0 0.25 0.25 {}
-C {capa.sym} 3320 680 0 0 {name=cwcmfb m=1 value=15f}
-N 3320 650 3320 630 {lab=cmfb}
-N 3320 710 3320 730 {lab=vss}
-C {lab_pin.sym} 3320 630 0 0 {name=l42 lab=cmfb}
-C {lab_pin.sym} 3320 730 0 0 {name=l43 lab=vss}
-T {route to the
-steered sinks} 3330 745 0 0 0.2 0.2 {}
-C {capa.sym} 3480 680 0 0 {name=cwcrp m=1 value=3f}
-N 3480 650 3480 630 {lab=crp_top}
-N 3480 710 3480 730 {lab=vss}
-C {lab_pin.sym} 3480 630 0 0 {name=l44 lab=crp_top}
-C {lab_pin.sym} 3480 730 0 0 {name=l45 lab=vss}
-C {capa.sym} 3640 680 0 0 {name=cwcrn m=1 value=3f}
-N 3640 650 3640 630 {lab=crn_top}
-N 3640 710 3640 730 {lab=vss}
-C {lab_pin.sym} 3640 630 0 0 {name=l46 lab=crn_top}
-C {lab_pin.sym} 3640 730 0 0 {name=l47 lab=vss}
