@@ -8,6 +8,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 export TMPDIR := /tmp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -15,7 +17,7 @@ SIM_BENCHES := ac swing settle noise
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build sim mc test unit margins switches cmcheck placement clean
+.PHONY: build layout extract sim mc test unit margins switches cmcheck placement clean
 
 LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
 
@@ -43,6 +45,21 @@ build/seq/boota_sequencer.v: rtl/boota_sequencer.sv syn/boota_sequencer.ys
 
 build/seq/boota_sequencer.spice: build/seq/boota_sequencer.v tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# the drawn core: one magic script per block, then the one that places and wires them
+layout: build/layout/boota_core.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+build/layout/boota_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+# lvs and extraction of the core, then make sim's benches on the extracted netlist at one corner
+extract: build layout
+	signoff extract signoff/boota_core.toml boota_core
+	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 sim: build
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac

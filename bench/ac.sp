@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.8
 vclk clk 0 0
 vrst rst_n 0 0
-vcmi cmi 0 1.2
+.param vicm=1.2
+vcmi cmi 0 {vicm}
 
 * differential input with the output servo, which acts only at dc
 vac ac 0 dc 0 ac 1

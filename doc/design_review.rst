@@ -123,3 +123,74 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        restart, not after power-up.
      - Row reset_release_periods of bench/project.toml (bench reset_release), one run at tt_1v62_m40
        outside CI: 28 periods from a 0.45 V error (design notes).
+   * - R16
+     - DC gain 82.4 dB at ff, 1.62 V, -40 C (84.8 dB with res and cap high), 79.1 dB under mismatch there;
+       the PMOS sources sit 52 mV above saturation at 1.62 V against 124 mV at 1.98 V, since the P replica
+       does not follow the supply.
+     - serious
+     - P replica level from a generator of its own whose diode and cascode are L 0.5, so their Vsg does not
+       follow their Vsd; every PMOS on vbp at half density; wider PMOS and NMOS cascodes. Sources now 108 mV
+       to 110 mV above saturation at 1.62 V and 140 mV to 145 mV at 1.98 V, cold.
+     - Rows dc_gain (twelve supply and temperature ends, least 89.9 dB on the schematic),
+       dc_gain_mismatch and gain_swing_mismatch; bench/margins.sp at 1.62 V and 1.98 V (design notes).
+   * - R17
+     - Gain over swing under mismatch at ff, 1.62 V, -40 C: two of ten samples under 80 dB.
+     - serious
+     - As R16.
+     - Row gain_swing_mismatch at every process, 1.62 V, both temperatures: least 86.5 dB of 60 samples on
+       the schematic.
+   * - R18
+     - Start-up takes 11.7 us with the 5 us ramp at ff, res and cap high, 1.62 V, 125 C.
+     - serious
+     - As R24.
+     - Row startup_crossing of bench/project.toml (``make placement``), 4.63 us on the schematic.
+   * - R19
+     - The stage bench swings 1 Vpp; at 1.4 Vpp its 10/20 sampling gates do not settle at 1.025 V at
+       ss, 1.62 V, -40 C.
+     - serious
+     - Stage inputs of plus and minus 0.35 V differential, sampling gates 40/80 in the testbench stage, RC
+       under 0.033 of the sampling phase at every input level.
+     - Rows function_typical and function (bench stage); ``make switches``.
+   * - R20
+     - The leaf schematics are a grid of symbols with no wire.
+     - serious
+     - Leaf cells drawn by hand in xschem with wires, sizes' reasons and operating points; the generator
+       removed; each drawing compared with the first cut's netlist once in Netgen.
+     - That comparison (design notes), then LVS of the drawn core against the leaves' netlists
+       (signoff/boota_core.toml).
+   * - R21
+     - The booster placement between the closed-loop bandwidth and the folding-node pole is never shown.
+     - moderate
+     - The booster deck prints the least booster unity-gain frequency over the main loop's closed-loop
+       bandwidth; N booster load 0.2 pF.
+     - Row booster_placement of bench/project.toml, minimum 1.2 (``make placement``), 1.28 to 1.47.
+   * - R22
+     - A fixed 100 mV margin cold becomes about 164 mV hot and leaves the cascodes no room at the swing
+       ends.
+     - serious
+     - Goals cold (100 mV sources and mirrors, 60 mV sinks), the stacks widened for the hot swing ends.
+       The hot cascodes at 1.20 V and 0.41 V out still miss 50 mV (PMOS -36 mV to 6 mV, NMOS 17 mV to
+       33 mV), a conflict recorded in the design notes; the gain rows hold at the specification's 1.4 Vpp.
+     - bench/margins.sp at the six 1.62 V cases; rows gain_swing and gain_swing_mismatch.
+   * - R23
+     - The swing ends move with the output common mode's error and spread.
+     - serious
+     - Stacks budgeted for 0.41 V to 1.20 V; the swing deck prints vocm_v in every sample.
+     - Row gain_swing_mismatch (least 86.5 dB, its sample's vocm_v in the run's values).
+   * - R24
+     - Start-up slows as the sources grow, since vbp carries most of the gate capacitance.
+     - serious
+     - The kick now pulls vbp down and vbn up, and is released when a copy of the core sink current
+       exceeds a weak pull-up.
+     - Rows startup (4.85 us at worst) and startup_release at every corner; startup_crossing.
+   * - R25
+     - The N booster's PMOS mirror cannot reach its margin by its own width.
+     - moderate
+     - Its cascodes six times wider (W 30), so their lower Vsg leaves the mirror 105 mV at ff, 1.62 V,
+       -40 C.
+     - bench/margins.sp.
+   * - R26
+     - The CI estimate left out the model bench and the fault reruns.
+     - minor
+     - The README gives the measured CI time with the extracted runs.
+     - README.
