@@ -17,7 +17,7 @@ SIM_BENCHES := ac swing settle noise
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build layout extract sim mc test unit margins switches cmcheck placement clean
+.PHONY: build layout layout-plot extract sim mc test unit margins switches cmcheck placement clean
 
 LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
 
@@ -55,6 +55,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 build/layout/boota_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+# the datasheet's picture of the drawn core, committed beside its generator
+layout-plot: build/layout/boota_core.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/boota_core_layout.png --width 700 --height 600
 
 # lvs and extraction of the core, then make sim's benches on the extracted netlist at one corner
 extract: build layout

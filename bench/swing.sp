@@ -59,12 +59,12 @@ destroy
 
 foreach level 0 0.35 -0.35 0.5 -0.5 0.7 -0.7
   alter vtarget dc=$level
-  op
-  let vod = v(outp)-v(outn)
-  echo "swing point $level: vod $&vod"
+  * the ac analysis finds its own operating point, so a separate op runs only where vocm is read
   if $level = 0
+    op
     let vocm = 0.5*(v(outp)+v(outn))
     echo "vocm_v = $&vocm"
+    destroy
   end
   ac lin 1 10 10
   let gain = db((v(outp)-v(outn))/v(ac))
