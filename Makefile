@@ -94,7 +94,7 @@ placement: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit
+test: build layout unit
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

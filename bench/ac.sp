@@ -1,6 +1,8 @@
 boota open-loop ac, sequencer held in reset
 .include boota_open.spice
 .include nodeset_open.spice
+* the klu solver halves the run time on the extracted core
+.options klu
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -3,6 +3,8 @@ boota booster loop gains, each broken between a booster output and its cascode g
 .include nodeset_core.spice
 .nodeset v(cmfb)=0.69 v(x_np)=0.93 v(y_np)=0.93 v(x_nn)=0.93 v(y_nn)=0.93
 + v(x_pp)={vdd-1.09} v(y_pp)={vdd-1.09} v(x_pn)={vdd-1.09} v(y_pn)={vdd-1.09}
+* the klu solver halves the run time on the extracted core
+.options klu
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -2,8 +2,9 @@ boota output common mode after reset release with an unrefreshed cmfb, residue s
 .include boota_open.spice
 .include nodeset_open.spice
 .include stage_switch.spice
-* source stepping brings the sequencer up in its reset state; gmin stepping left a start that the first time step could not leave
-.options reltol=1e-5 method=gear gminsteps=0
+* with the drawn core, source stepping alone lost the operating point at ss_1v62_m40; gmin stepping
+* from 1e-11 S (far below the outputs' own conductance) finds it
+.options reltol=1e-5 method=gear gmin=1e-11
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

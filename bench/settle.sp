@@ -2,8 +2,11 @@ boota settling in a gain-of-2 capacitive amplifier, 10 MHz master clock
 .include boota_open.spice
 .include nodeset_open.spice
 .include stage_switch.spice
-* source stepping brings the sequencer up in its reset state; gmin stepping left a start that the first time step could not leave
-.options reltol=1e-5 method=gear gminsteps=0
+* the klu solver halves the run time on the extracted core
+.options klu
+* with the drawn core, source stepping alone lost the operating point at ss_1v62_m40; gmin stepping
+* from 1e-11 S (far below the outputs' own conductance) finds it
+.options reltol=1e-5 method=gear gmin=1e-11
 
 * largest time step, halved once outside ci to show that the settling figure does not depend on it
 .param tmax=0.5n

@@ -1,5 +1,7 @@
 boota bias start-up with the clock held, supply ramped from zero in 100 ns and in 5 us
 .include ../spice/boota.spice
+* the klu solver halves the run time on the extracted core
+.options klu
 .param ramp=100n
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

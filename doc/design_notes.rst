@@ -503,3 +503,43 @@ The first mismatch run of gain_swing_mismatch lost the operating point of one sw
 runs, all at ff, 1.62 V, -40 C: gmin stepping and source stepping failed, and the transient fallback left
 the output at -1.57 V. The log check failed those runs. A gmin of 1e-11 S in the swing deck, as in the noise
 deck, lets gmin stepping converge in them (sample 7 of that case then gives 89.9 dB).
+
+Which gates leave the clocked common-mode charge
+------------------------------------------------
+
+With the headroom revision, bench cm_clocked gave 6.39 mV at ff_1v62_m40 (``signoff sim bench/project.toml
+cm_clocked --corner ff_1v62_m40``, schematic), against the 5 mV of row cm_clocked_agreement. That run's
+netlist was then rerun five times with one group of gates at a time replaced by an ideal switch (ngspice's
+``sw`` at vdd/2, 100 Ohm on, no channel charge), outside the project's files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gates made ideal
+     - Clocked minus servo (mV)
+     - Their own share (mV)
+   * - none
+     - 6.4
+     -
+   * - Cr top plate to the cmfb node, ph1 (xmn3, xmp3, xmn4, xmp4)
+     - 51.4
+     - -45
+   * - Cr bottom plate to the outputs, ph1 (xmn1, xmp1, xmn2, xmp2)
+     - 3.8
+     - 2.6
+   * - Cr top plate to vbn, ph2 (xmn7, xmp7, xmn8, xmp8)
+     - -48.0
+     - 54
+   * - Cr bottom plate to vcm, ph2 (xmn5, xmp5, xmn6, xmp6)
+     - 10.0
+     - -3.6
+   * - the stage's output reset gate
+     - 5.2
+     - 1.2
+
+The charge comes from the two gates on each Cr top plate. Both switch 0.7 V, where the PMOS half barely
+conducts at ff and -40 C, so each releases mostly the NMOS channel's charge; the ph1 gate releases its share
+into the cmfb node, which holds it on Cs, while the ph2 gate releases its share into vbn, which absorbs it.
+Each alone moves the common mode by about 50 mV, and the two cancel to within 6.4 mV. A mend at this cause
+would balance the two top-plate gates' charge, for example with half-size dummy devices on the Cr top plate
+clocked on the opposite phase; it was not made, and the row stays listed in signoff/pending.
