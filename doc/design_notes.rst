@@ -543,3 +543,63 @@ into the cmfb node, which holds it on Cs, while the ph2 gate releases its share 
 Each alone moves the common mode by about 50 mV, and the two cancel to within 6.4 mV. A mend at this cause
 would balance the two top-plate gates' charge, for example with half-size dummy devices on the Cr top plate
 clocked on the opposite phase; it was not made, and the row stays listed in signoff/pending.
+
+Crossings
+---------
+
+Each block's shortest benches ran once outside CI on the schematic of the headroom revision (``signoff sim
+bench/project.toml ac booster cmloop startup --corner ss_1v62_m40_rclow,ss_1v62_125_rclow,ff_1v62_m40_rchigh,
+ff_1v62_125_rchigh,ff_1v62_m40,ff_1v62_125,ss_1v98_m40,ss_1v98_125``): passives against transistors at 1.62 V
+and both temperatures, fast at 1.62 V and slow at 1.98 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - DC gain
+     - UGB, PM
+     - CM loop PM
+     - Least booster PM, placement ratio
+     - Start-up (5 us ramp)
+   * - ss, res and cap low, 1.62 V, -40 C
+     - 98.0 dB
+     - 139 MHz, 65.6 deg
+     - 86.0 deg
+     - 70.9 deg, 1.40
+     - 4.38 us
+   * - ss, res and cap low, 1.62 V, 125 C
+     - 98.4 dB
+     - 132 MHz, 68.7 deg
+     - 86.9 deg
+     - 70.6 deg, 1.50
+     - 4.76 us
+   * - ff, res and cap high, 1.62 V, -40 C
+     - 90.2 dB
+     - 74 MHz, 74.2 deg
+     - 86.6 deg
+     - 80.1 deg, 1.28
+     - 4.83 us
+   * - ff, res and cap high, 1.62 V, 125 C
+     - 92.0 dB
+     - 72 MHz, 75.4 deg
+     - 87.0 deg
+     - 79.0 deg, 1.37
+     - 4.80 us
+   * - ff, 1.62 V, -40 C and 125 C
+     - 89.9 dB, 91.2 dB
+     - 122 MHz to 126 MHz, 69.3 deg to 71.0 deg
+     - 86.2 deg to 86.6 deg
+     - 75.0 deg to 76.1 deg, 1.30 to 1.39
+     - 4.82 us, 4.50 us
+   * - ss, 1.98 V, -40 C and 125 C
+     - 103.9 dB, 103.7 dB
+     - 81 MHz to 86 MHz, 72.6 deg to 74.0 deg
+     - 87.6 deg to 87.7 deg
+     - 74.8 deg to 75.3 deg, 1.46 to 1.55
+     - 4.84 us, 4.78 us
+
+Every case meets every row's limit (booster placement at least 1.2). The input common mode at 1.1 V and 1.3 V
+(``signoff sim signoff/boota.toml ac --samples 0 --at vicm=1.1,1.3`` at the five corners and the twelve supply
+and temperature ends) gave a DC gain of 89.8 dB at worst, a unity-gain frequency of 76 MHz at worst and a
+phase margin of 69.9 deg at worst. The supply ramp of 1 ms and the dip to 0.6 V are in "Start-up with twice
+the gate on vbp" above. The settle run from a wrong .ic with a long warm-up was not run.

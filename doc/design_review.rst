@@ -110,9 +110,12 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - Gain over swing is measured at an ideal common mode, while the clocked CMFB leaves switch charge
        on Cs every period.
      - moderate
-     - Measured: the clocked common mode settles 1.8 mV to 6.0 mV above the servo's, not below it. The
-       swing deck's cm_shift raises the held level; at 6 mV and 10 mV the least gain over swing stays at
-       81.3 dB or more. Cancelling the switch charge is open and listed in signoff/pending.
+     - Measured: the clocked common mode settles 1.8 mV to 6.0 mV above the servo's in the first cut and
+       6.4 mV at ff_1v62_m40 after the headroom revision, not below it. Replacing one gate group at a time
+       by an ideal switch showed that the two gates on each Cr top plate move it about 50 mV each in
+       opposite directions, so the residue is their imbalance. Balancing them is open and listed in
+       signoff/pending. The swing deck's cm_shift raises the held level; at 6 mV and 10 mV the first cut's
+       least gain over swing stayed at 81.3 dB or more.
      - Row cm_clocked_agreement of bench/project.toml (bench cm_clocked, ``make cmcheck``) at the six
        1.62 V cases, outside CI; results in the design notes.
    * - C3

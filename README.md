@@ -77,34 +77,53 @@ removes a fifth of it, so the largest error, about 0.8 V, falls under 1 mV after
 
 ## Use
 
-Both commands build everything first: the schematics and netlists from the device lists in cells/, and the
-sequencer through Yosys to sky130_fd_sc_hd cells and SPICE.
+Every target builds what it needs first: the leaf netlists from the xschem schematics, boota_core's
+schematic from its leaves and spice/boota_core.spice, and the sequencer through Yosys to sky130_fd_sc_hd
+cells and SPICE.
 
-    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise at one corner (default tt_1v80_27)
+    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise at one corner, no mismatch (default tt_1v80_27)
+    make mc                        # offset over 100 samples at typical, then the gain rows' samples at 1.62 V
+    make layout                    # the drawn core: build/layout/boota_core.gds
+    make extract                   # LVS and extraction of the core, then make sim's benches on it at CORNER
     make test                      # the project's own tests, then signoff run on each configuration
 
-`make mc` runs the offset bench with 100 fixed-seed mismatch samples. `make margins`, `make switches` and
-`make cmcheck` run the project decks that hold no row of the specification (headroom at the six 1.62 V
-cases, switch on-resistance at ss_1v62_m40, and the clocked common-mode runs); their results are in
-doc/design_notes.rst.
+`make margins`, `make switches`, `make placement` and `make cmcheck` run the project's own decks in
+bench/project.toml, which hold no row of the specification: headroom against the architecture's goals at
+the six 1.62 V cases, switch on-resistance at ss_1v62_m40, the booster placement and the start-up crossing,
+and the clocked common-mode runs. Their results are in doc/design_notes.rst. `make layout-plot` renders the
+drawn core to doc/boota_core_layout.png with KLayout's Python ($PYTHON_EXE).
+
+## The drawn core
+
+![boota_core](doc/boota_core_layout.png)
+
+boota_core (135 um by 116 um) is drawn by one Magic Tcl script per block in layout/ and one that places and
+wires them, with the kit's device generators. The amplifier sits in the centre with its input pair as a
+common-centroid cross-quad, its PMOS sources interdigitated and its halves mirrored about the vertical axis.
+The N and P boosters stand beside the nodes they hold, mirrored left and right, and the CMFB's MIM units run
+in one row along the top edge with the outp and outn units interleaved and a dummy at each end. The picture
+is made by `make layout-plot` from the layout that `make layout` writes. signoff/boota_core.toml holds the
+core's DRC, LVS and the row core_dc_gain on the extracted core alone, and signoff/boota.toml lists the core
+with its layout, so every row there simulates the extracted core with the bias and the sequencer as
+schematics.
 
 ## Tools
 
-ngspice 45, xschem, Yosys with read_slang, Python 3 with pytest, GNU make, the SKY130 kit in
-$PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`, the project's sign-off command. The
-last line of `signoff run` gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in signoff/pending, which lists every unmet figure and every part of the
-specification not built yet.
+ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys with read_slang, Python 3 with
+pytest, GNU make, the SKY130 kit in $PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`,
+the project's sign-off command. The last line of `signoff run` gives its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every unmet
+figure and every part of the specification not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells as SPICE device lists, each device with its sizing reason |
-| xschem | the leaf schematics, typed out from cells/ by tools/cir2sch.py |
+| xschem | the leaf cells, drawn in xschem, with each size's reason and the typical operating point |
 | spice | boota_core and boota, hand-written |
+| layout | the Magic Tcl script of each drawn block and of boota_core |
 | rtl, syn | the sequencer in SystemVerilog and its Yosys script |
 | bench | ngspice testbenches; bench/project.toml holds the decks that hold no row |
-| signoff | boota.toml, the locked limits and the pending list |
-| tools, tests | netlist converter, schematic generator, measurement scripts and their tests |
-| doc | design notes and the design review table |
+| signoff | boota.toml, boota_core.toml, the locked limits and the pending list |
+| tools, tests | netlist converter, layout plot, measurement scripts and their tests; tests/faults holds the planted faults |
+| doc | design notes, the design review table and the layout picture |
