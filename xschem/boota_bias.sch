@@ -48,10 +48,11 @@ T {replica cascode copy at 2 uA/um
 in its own well, so vrefp sits the
 drop on xrcp below vdd} 1760 225 0 0 0.2 0.2 {}
 T {20 uA copy of the core} 1660 505 0 0 0.2 0.2 {}
-T {14.6 kOhm: source vdsat
-plus 100 mV at ff, 1.62 V,
-cold, tracks vdsat through
-the constant-gm current} 2115 45 0 0 0.2 0.2 {}
+T {16.5 kOhm: source vdsat
+plus 130 mV at ff, 1.62 V,
+cold, for mismatch; tracks
+vdsat through the
+constant-gm current} 2115 45 0 0 0.2 0.2 {}
 T {long l, so its vsg and the replica
 cascode's cancel at any vsd; vrefp
 sits the drop on xrcpr below vdd} 2110 225 0 0 0.2 0.2 {}
@@ -301,7 +302,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 580 2 0 {name=rcn W=0.69 L=22 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 1650 100 2 1 {name=rcp W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 250 0 0 {name=mcp W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1630 580 0 0 {name=mcpsnk W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2000 100 2 1 {name=rcpr W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 100 2 1 {name=rcpr W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 250 0 0 {name=mcpr W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 580 0 0 {name=mcprsnk W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2330 100 0 0 {name=mrnload W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
