@@ -372,14 +372,15 @@ the least gain over the swing):
    * - as above, P replica from a generator of its own with L 0.5 diode and cascode, 13.6 kOhm
      - 88.6 dB
      - 88.1 dB
-   * - as above, 14.6 kOhm (kept)
+   * - as above, 14.6 kOhm (kept until the drawn core raised it to 16.5 kOhm, below)
      - 89.6 dB
      - 87.5 dB
 
 The kept design gives each P replica its level from a diode and cascode of L 0.5, whose Vsg no longer
 follows their Vsd, on a resistor of its own (vcpr); vcp still biases the boosters' L 0.15 cascodes from its
-own generator. With it, dc_gain is 89.9 dB at the worst of its twelve cases (ff, 1.62 V, -40 C) and
-gain_swing 87.8 dB (ff, 1.62 V, 125 C). Doubling vbp's width also doubled the gate capacitance that the
+own generator. With 14.6 kOhm, dc_gain was 89.9 dB at the worst of its twelve cases (ff, 1.62 V, -40 C) and
+gain_swing 87.8 dB (ff, 1.62 V, 125 C) on the schematic, and under 10 mismatch samples at each 1.62 V case
+the least were 87.1 dB (dc_gain_mismatch) and 86.5 dB (gain_swing_mismatch). Doubling vbp's width also doubled the gate capacitance that the
 start-up must charge (below).
 
 Headroom against the goals
@@ -392,9 +393,9 @@ differential level of 0.79 V). It prints the least margin against its goal as ma
 
 Before the revision the old deck, which held every device to 50 mV at zero swing, printed the misses in
 "Headroom at 1.62 V" above; at ff, 1.62 V, -40 C the amplifier's PMOS sources sat 52 mV above saturation
-(124 mV at 1.98 V), its sinks 46 mV and the N booster's mirror 23 mV. After it, ``make margins`` (the six
-1.62 V cases) and ``signoff sim bench/project.toml margins --corner tt_1v62_m40,ss_1v62_m40,ff_1v62_m40
---at vdd=1.98`` printed:
+(124 mV at 1.98 V), its sinks 46 mV and the N booster's mirror 23 mV. With the final P replica resistor
+(16.5 kOhm), ``make margins`` (the six 1.62 V cases) and ``signoff sim bench/project.toml margins --corner
+tt_1v62_m40,ss_1v62_m40,ff_1v62_m40 --at vdd=1.98`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -406,25 +407,25 @@ Before the revision the old deck, which held every device to 50 mV at zero swing
      - Amplifier sinks (60 cold)
      - Cascodes at 1.20 V and 0.41 V out (50)
    * - tt, 1.62 V, -40 C
-     - 109
-     - over 100
+     - 133
+     - 111
      - 56, 60
      - 67
      - over 50
    * - ss, 1.62 V, -40 C
-     - 108
-     - over 100
+     - 131
+     - 115
      - 55, 59
      - 68
      - over 50
    * - ff, 1.62 V, -40 C
-     - 110
+     - 135
      - 105
      - 55, 60
      - 65
      - over 50
    * - tt, ss and ff, 1.98 V, -40 C
-     - 140 to 145
+     - 168 to 174
      - 160 to 174
      - 67, 68
      - over 60
@@ -434,19 +435,19 @@ Before the revision the old deck, which held every device to 50 mV at zero swing
      - over 50
      - over 50
      - over 50
-     - PMOS -11, NMOS 27
+     - PMOS -62, NMOS 29
    * - ss, 1.62 V, 125 C
      - over 50
      - over 50
      - over 50
      - over 50
-     - PMOS 6, NMOS 33
+     - PMOS -40, NMOS 35
    * - ff, 1.62 V, 125 C
      - over 50
      - over 50
      - over 50
      - over 50
-     - PMOS -36, NMOS 17
+     - PMOS -100, NMOS 19
 
 Every other device meets its goal. Two goals stay missed. The N booster's sinks sit up to 5 mV short of
 60 mV cold, since they copy the N replica at its density. And hot, the cascodes have no 50 mV left at the
@@ -454,7 +455,7 @@ swing ends that the common-mode error and spread reach (1.20 V and 0.41 V out). 
 resistor drops that grow about 1.6 times from -40 C to 125 C, as every vdsat does, so the stack that holds
 100 mV cold under the sources needs about 0.45 V hot, and 1.62 V less 1.20 V leaves 0.42 V. The gain rows
 at the specification's 1.4 Vpp (1.15 V and 0.45 V around a common mode of 0.80 V to 0.82 V) are met with the
-cascodes at the ends at these margins (gain_swing 87.8 dB, and the mismatch row below).
+cascodes at the ends at these margins (rows gain_swing and gain_swing_mismatch).
 
 Start-up with twice the gate on vbp
 -----------------------------------
@@ -603,3 +604,54 @@ Every case meets every row's limit (booster placement at least 1.2). The input c
 and temperature ends) gave a DC gain of 89.8 dB at worst, a unity-gain frequency of 76 MHz at worst and a
 phase margin of 69.9 deg at worst. The supply ramp of 1 ms and the dip to 0.6 V are in "Start-up with twice
 the gate on vbp" above. The settle run from a wrong .ic with a long warm-up was not run.
+
+The drawn core
+--------------
+
+Each block is drawn by its own Magic Tcl script in layout/ from the kit's device generators, and
+layout/boota_core.tcl reads the four blocks' GDS files, places them and wires them on metal2 and metal3
+tracks, with metal4 for the bias lines outside the boosters and for cmfb_out. While drawing, each block was
+checked alone with ``signoff extract`` and signoff's DRC in a configuration of its own, and then the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching
+   * - boota_amp
+     - 61.0 by 88.8
+     - input pair as a cross-quad (A B B A over B A A B) of four units per side with dummy fingers at the
+       row ends; PMOS sources interdigitated in two complementary rows; PMOS cascodes in source-tied
+       n-wells; steered sinks interleaved with the fixed ones; halves mirrored about the axis
+   * - boota_booster_n, boota_booster_p
+     - 18.0 by 41.8, 21.1 by 44.2
+     - input pairs common-centroid in one row with end dummies; wells tied to the pair's tail and to each
+       mirror cascode's source
+   * - boota_cmfb
+     - 123.6 by 15.6
+     - ten MIM units and two dummies in one row, the outp and outn Cs units interleaved (A B A B B A B A),
+       the gates at both ends, halves mirrored
+   * - boota_core
+     - 135.0 by 115.6
+     - amplifier in the centre, N boosters beside the sinks and P boosters beside the folding nodes on
+       each side, CMFB along the top; the wiring mirrors about the amplifier's axis except the CMFB's vcm
+       and vbn hook-ups
+
+A Magic extraction of the amplifier alone gave equal capacitance on each pair of matched nets to within
+1 fF (outp and outn 68.3 fF, foldp and foldn 287.0 fF, inp 45.8 fF and inn 45.1 fF). The first extracted runs
+lost the operating point of the stage and settle decks at ss_1v62_m40 and tt_1v80_27: source stepping alone,
+which those decks used, failed on the flat netlist. They now use gmin stepping from 1e-11 S, as the swing and
+noise decks do, and the first-cut starting guesses were moved to the revised levels. The extracted core has
+356 transistor fingers and 523 capacitors, and the swing deck took 130 s on it against 47 s on the schematic.
+Dropping the operating point that each swing level ran before its ac analysis, which finds its own, and the
+KLU solver in every deck but the noise deck (KLU breaks .noise) brought it to 41 s with the same figure.
+
+Under mismatch the extracted core first gave 84.7 dB at ff, 1.62 V, -40 C in one sample of dc_gain_mismatch
+(CI run of the drawn core, limit 85 dB), where the schematic's least had been 87.1 dB; the layout's fingers
+draw their mismatch one by one, so its samples are other draws. Rerunning that sample's netlist with one
+change at a time showed the P side setting it again: a vcn resistor of 11.7 kOhm or 12.7 kOhm moved it by
+0.2 dB to 0.3 dB, and a P replica resistor of 15.6 kOhm, 16.5 kOhm or 17.5 kOhm gave 86.1 dB, 87.3 dB and
+88.3 dB. A larger drop costs the hot swing end: the least gain over swing at ff, 1.62 V, 125 C went from
+88.0 dB to 86.8 dB and 84.6 dB nominal, and from 86.9 dB to 85.1 dB and 82.3 dB in its worst sample. The P
+replica's resistor is now 16.5 kOhm, which leaves about 2 dB to each of the two limits in those samples.

@@ -132,8 +132,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        does not follow the supply.
      - serious
      - P replica level from a generator of its own whose diode and cascode are L 0.5, so their Vsg does not
-       follow their Vsd; every PMOS on vbp at half density; wider PMOS and NMOS cascodes. Sources now 108 mV
-       to 110 mV above saturation at 1.62 V and 140 mV to 145 mV at 1.98 V, cold.
+       follow their Vsd; every PMOS on vbp at half density; wider PMOS and NMOS cascodes. Sources now 131 mV
+       to 135 mV above saturation at 1.62 V and 168 mV to 174 mV at 1.98 V, cold.
      - Rows dc_gain (twelve supply and temperature ends, least 89.9 dB on the schematic),
        dc_gain_mismatch and gain_swing_mismatch; bench/margins.sp at 1.62 V and 1.98 V (design notes).
    * - R17
@@ -172,8 +172,9 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        ends.
      - serious
      - Goals cold (100 mV sources and mirrors, 60 mV sinks), the stacks widened for the hot swing ends.
-       The hot cascodes at 1.20 V and 0.41 V out still miss 50 mV (PMOS -36 mV to 6 mV, NMOS 17 mV to
-       33 mV), a conflict recorded in the design notes; the gain rows hold at the specification's 1.4 Vpp.
+       The hot cascodes at 1.20 V and 0.41 V out still miss 50 mV (PMOS -100 mV to -40 mV, NMOS 19 mV
+       to 35 mV), a conflict recorded in the design notes and listed in signoff/pending; the gain rows hold
+       at the specification's 1.4 Vpp.
      - bench/margins.sp at the six 1.62 V cases; rows gain_swing and gain_swing_mismatch.
    * - R23
      - The swing ends move with the output common mode's error and spread.
