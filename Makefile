@@ -14,6 +14,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 SIM_BENCHES := ac swing settle noise
+# make sim VIEW=--schematic simulates the leaves' netlists in place of the extracted core
+VIEW ?=
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -65,12 +67,13 @@ extract: build layout
 	signoff extract signoff/boota_core.toml boota_core
 	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
-sim: build
+sim: build layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
+	@case "$(VIEW)" in ""|--schematic) ;; *) echo "unknown view '$(VIEW)'; empty or --schematic"; exit 2;; esac
+	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 $(VIEW) || exit 1; done
 
 # offset samples at typical, then the gain rows' own samples at the 1.62 V cases
-mc: build
+mc: build layout
 	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
 	signoff sim signoff/boota.toml ac swing --out build/signoff/mc_gain | tee build/mc_gain.txt
 

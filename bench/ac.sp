@@ -1,8 +1,8 @@
 boota open-loop ac, sequencer held in reset
 .include boota_open.spice
 .include nodeset_open.spice
-* the klu solver halves the run time on the extracted core
-.options klu
+* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
+* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -3,8 +3,8 @@ boota booster loop gains, each broken between a booster output and its cascode g
 .include nodeset_core.spice
 .nodeset v(cmfb)=0.69 v(x_np)=0.93 v(y_np)=0.93 v(x_nn)=0.93 v(y_nn)=0.93
 + v(x_pp)={vdd-1.09} v(y_pp)={vdd-1.09} v(x_pn)={vdd-1.09} v(y_pn)={vdd-1.09}
-* the klu solver halves the run time on the extracted core
-.options klu
+* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
+* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

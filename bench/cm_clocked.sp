@@ -2,8 +2,8 @@ boota output common mode under the clocked cmfb, residue stage at 40 MHz with a 
 .include boota_open.spice
 .include nodeset_open.spice
 .include stage_switch.spice
-* the klu solver halves the run time of this long transient
-.options klu
+* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
+* corners and samples (every stepping failed, design notes)
 * with the drawn core, source stepping alone lost the operating point at ss_1v62_m40; gmin stepping
 * from 1e-11 S (far below the outputs' own conductance) finds it
 .options reltol=1e-5 method=gear gmin=1e-11

@@ -2,8 +2,8 @@ boota common-mode loop gain, broken between cmfb_out and cmfb_in by double injec
 .include ../spice/boota_core.spice
 .include nodeset_core.spice
 .nodeset v(cmfb_out)=0.69 v(cmfb_in)=0.69 v(bnp)=0.93 v(bnn)=0.93 v(bpp)={vdd-1.09} v(bpn)={vdd-1.09}
-* the klu solver halves the run time on the extracted core
-.options klu
+* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
+* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -3,8 +3,8 @@ boota_core open-loop dc gain, bias from a plain copy of the bias netlist, phases
 .nodeset v(vbn)=0.69 v(vbp)={vdd-1.07} v(vcn)=0.98 v(vcp)={vdd-1.01}
 + v(vrefn)=0.2 v(vrefp)={vdd-0.26} v(xbias.kick)=0
 + v(outp)=0.8 v(outn)=0.8 v(cmfb)=0.7 v(bnp)=0.93 v(bnn)=0.93 v(bpp)={vdd-0.95} v(bpn)={vdd-0.95}
-* the klu solver halves the run time on the extracted core
-.options klu
+* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
+* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8

@@ -469,7 +469,8 @@ pull-up the kick node holds two legs on: xmstart lifts vbn and xmkick pulls vbp 
 capacitance no longer waits on the core current. The row reads 4.85 us at worst, which is the ramp, and
 0.47 us to 0.67 us with the 100 ns ramp; the legs carry under 1e-4 % of the core current once it runs
 (row startup_release). The passive crossing of the first review (ff, res and cap high, 1.62 V, 125 C) is now
-row startup_crossing of bench/project.toml: 4.63 us (``make placement``).
+row startup_crossing of bench/project.toml: 4.63 us (``make placement``), 4.65 us with the P replica resistor
+of 16.5 kOhm.
 
 ``signoff sim bench/project.toml supply_events --corner ff_1v62_125_rchigh,ss_1v62_m40`` ramps the supply
 in 1 ms and then dips it to 0.6 V for 5 us with 1 us edges. The core current was within 1% of its final
@@ -485,7 +486,8 @@ Cf over Cf plus Cs (1/3). The input pair's capacitance is left out of the feedba
 ratio errs low. With the N boosters' 0.3 pF load the ratio was 1.11 to 1.23 at the five corners, under the
 1.2 of row booster_placement in bench/project.toml. The N boosters' MIM is now 10 um by 10 um (0.2 pF), and
 ``make placement`` gives 1.28 to 1.47 over the five corners and the fast 1.62 V cases, with the least booster
-phase margin 73.2 deg (row booster_phase_margin).
+phase margin 73.2 deg (row booster_phase_margin); with the P replica resistor of 16.5 kOhm it gives 1.30 to
+1.49, least at ff_1v62_m40.
 
 Stage bench at 1.4 Vpp
 ----------------------
@@ -645,7 +647,8 @@ which those decks used, failed on the flat netlist. They now use gmin stepping f
 noise decks do, and the first-cut starting guesses were moved to the revised levels. The extracted core has
 356 transistor fingers and 523 capacitors, and the swing deck took 130 s on it against 47 s on the schematic.
 Dropping the operating point that each swing level ran before its ac analysis, which finds its own, and the
-KLU solver in every deck but the noise deck (KLU breaks .noise) brought it to 41 s with the same figure.
+KLU solver in every deck but the noise deck (KLU breaks .noise) brought it to 41 s with the same figure;
+KLU was later dropped again, since it lost the schematic's operating point (below).
 
 Under mismatch the extracted core first gave 84.7 dB at ff, 1.62 V, -40 C in one sample of dc_gain_mismatch
 (CI run of the drawn core, limit 85 dB), where the schematic's least had been 87.1 dB; the layout's fingers
@@ -655,3 +658,44 @@ change at a time showed the P side setting it again: a vcn resistor of 11.7 kOhm
 88.3 dB. A larger drop costs the hot swing end: the least gain over swing at ff, 1.62 V, 125 C went from
 88.0 dB to 86.8 dB and 84.6 dB nominal, and from 86.9 dB to 85.1 dB and 82.3 dB in its worst sample. The P
 replica's resistor is now 16.5 kOhm, which leaves about 2 dB to each of the two limits in those samples.
+
+The KLU solver on the schematic
+-------------------------------
+
+A run of every bench of signoff/boota.toml on the schematic (``signoff sim signoff/boota.toml ac swing settle
+noise stage booster startup cmloop offset --schematic``) after the drawn core's CI run hung: with KLU, the
+ac deck at tt, 1.62 V, -40 C, the booster deck at ss_1v62_m40 and several swing levels and mismatch samples
+lost every stepping of the operating point and fell into ngspice's transient operating point, which the
+decks' log check refuses and which once ran for over 20 minutes of CPU. The extracted core had converged in
+every CI run by true gmin stepping. Rerunning the ac deck at tt, 1.62 V, -40 C alone, under signoff's own
+.spiceinit (one thread, ngbehavior hsa), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver options
+     - Operating point
+     - dc gain
+   * - KLU (as in CI)
+     - transient fallback, then timed out
+     - none
+   * - KLU, gmin 1e-11
+     - transient fallback
+     - 96.120 dB
+   * - KLU, rshunt 1e12 (1 pA per volt from each node)
+     - transient fallback in the signoff run, true gmin stepping alone
+     - 96.139 dB
+   * - KLU, pivrel 0.1, rshunt 1e12
+     - true gmin stepping
+     - 96.139 dB
+   * - default solver (Sparse)
+     - true gmin stepping
+     - 96.139 dB
+
+Issue 301 of SuiteSparse's tracker records that KLU in ngspice has no absolute pivot tolerance and reports
+the matrix singular during gmin stepping where Sparse does not. The pivot threshold of 0.1 with rshunt looked
+like a cure in that one case, but the whole schematic run with it lost 34 operating points. So every deck
+now uses the default solver: the whole schematic run then found every operating point by stepping, with
+every row met (its figures are the schematic column of the README). It costs time: on the extracted core at
+ss_1v62_m40 one swing level took 24.5 s of CPU with KLU and 38.4 s without, one ac run 9.1 s and 14.9 s, with
+the same figures to 5 digits.

@@ -146,7 +146,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - Start-up takes 11.7 us with the 5 us ramp at ff, res and cap high, 1.62 V, 125 C.
      - serious
      - As R24.
-     - Row startup_crossing of bench/project.toml (``make placement``), 4.63 us on the schematic.
+     - Row startup_crossing of bench/project.toml (``make placement``), 4.65 us on the schematic.
    * - R19
      - The stage bench swings 1 Vpp; at 1.4 Vpp its 10/20 sampling gates do not settle at 1.025 V at
        ss, 1.62 V, -40 C.
@@ -166,7 +166,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - moderate
      - The booster deck prints the least booster unity-gain frequency over the main loop's closed-loop
        bandwidth; N booster load 0.2 pF.
-     - Row booster_placement of bench/project.toml, minimum 1.2 (``make placement``), 1.28 to 1.47.
+     - Row booster_placement of bench/project.toml, minimum 1.2 (``make placement``), 1.30 to 1.49 on the schematic.
    * - R22
      - A fixed 100 mV margin cold becomes about 164 mV hot and leaves the cascodes no room at the swing
        ends.
