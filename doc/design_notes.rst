@@ -547,6 +547,11 @@ Each alone moves the common mode by about 50 mV, and the two cancel to within 6.
 would balance the two top-plate gates' charge, for example with half-size dummy devices on the Cr top plate
 clocked on the opposite phase; it was not made, and the row stays listed in signoff/pending.
 
+With the P replica resistor of 16.5 kOhm, ``make cmcheck`` on the schematic gave 4.8 mV, 2.3 mV, 3.0 mV,
+2.8 mV, 6.8 mV and 2.9 mV at tt, ss and ff, 1.62 V, -40 C and 125 C in that order: the miss stays at ff,
+1.62 V, -40 C, and tt, 1.62 V, -40 C sits 0.2 mV inside the limit. ``make cmcheck`` stops on that miss, so
+its reset_release run was not repeated.
+
 Crossings
 ---------
 
@@ -658,6 +663,9 @@ change at a time showed the P side setting it again: a vcn resistor of 11.7 kOhm
 88.3 dB. A larger drop costs the hot swing end: the least gain over swing at ff, 1.62 V, 125 C went from
 88.0 dB to 86.8 dB and 84.6 dB nominal, and from 86.9 dB to 85.1 dB and 82.3 dB in its worst sample. The P
 replica's resistor is now 16.5 kOhm, which leaves about 2 dB to each of the two limits in those samples.
+The CI run of the drawn core with it gave 87.3 dB (dc_gain_mismatch) and 82.3 dB (gain_swing_mismatch) at
+worst on the extracted core; the schematic run of the same revision, whose samples are other draws, gave
+89.2 dB and 81.0 dB, so the hot swing end keeps 1 dB there.
 
 The KLU solver on the schematic
 -------------------------------

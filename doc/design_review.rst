@@ -20,7 +20,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - PMOS cascodes at L 0.15 and 2 uA/um in source-tied wells, P booster with an NMOS mirror output
        that reaches 0.25 V, cascode levels from replica-cascode diodes on res_high_po carrying the
        constant-gm current.
-     - Row gain_swing (bench swing at 1.62 V, -40 C and 125 C), least 81.9 dB. Project deck
+     - Row gain_swing (bench swing at 1.62 V, -40 C and 125 C), least 84.6 dB extracted, 84.2 dB schematic. Project deck
        bench/margins.sp (``make margins``); its misses at -40 C are in the design notes.
    * - R2
      - Transmission gates barely conduct from 0.6 V to 1.1 V at ss_1v62_m40.
@@ -111,7 +111,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        on Cs every period.
      - moderate
      - Measured: the clocked common mode settles 1.8 mV to 6.0 mV above the servo's in the first cut and
-       6.4 mV at ff_1v62_m40 after the headroom revision, not below it. Replacing one gate group at a time
+       6.4 mV at ff_1v62_m40 after the headroom revision (6.8 mV with the final P replica), not below it. Replacing one gate group at a time
        by an ideal switch showed that the two gates on each Cr top plate move it about 50 mV each in
        opposite directions, so the residue is their imbalance. Balancing them is open and listed in
        signoff/pending. The swing deck's cm_shift raises the held level; at 6 mV and 10 mV the first cut's
@@ -134,14 +134,15 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - P replica level from a generator of its own whose diode and cascode are L 0.5, so their Vsg does not
        follow their Vsd; every PMOS on vbp at half density; wider PMOS and NMOS cascodes. Sources now 131 mV
        to 135 mV above saturation at 1.62 V and 168 mV to 174 mV at 1.98 V, cold.
-     - Rows dc_gain (twelve supply and temperature ends, least 89.9 dB on the schematic),
-       dc_gain_mismatch and gain_swing_mismatch; bench/margins.sp at 1.62 V and 1.98 V (design notes).
+     - Rows dc_gain (twelve supply and temperature ends, least 91.4 dB on the extracted core in CI and on
+       the schematic), dc_gain_mismatch (least 87.3 dB extracted, 89.2 dB schematic) and gain_swing_mismatch;
+       bench/margins.sp at 1.62 V and 1.98 V (design notes).
    * - R17
      - Gain over swing under mismatch at ff, 1.62 V, -40 C: two of ten samples under 80 dB.
      - serious
      - As R16.
-     - Row gain_swing_mismatch at every process, 1.62 V, both temperatures: least 86.5 dB of 60 samples on
-       the schematic.
+     - Row gain_swing_mismatch at every process, 1.62 V, both temperatures: least of 60 samples 82.3 dB on
+       the extracted core in CI, 81.0 dB on the schematic.
    * - R18
      - Start-up takes 11.7 us with the 5 us ramp at ff, res and cap high, 1.62 V, 125 C.
      - serious
@@ -180,13 +181,15 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - The swing ends move with the output common mode's error and spread.
      - serious
      - Stacks budgeted for 0.41 V to 1.20 V; the swing deck prints vocm_v in every sample.
-     - Row gain_swing_mismatch (least 86.5 dB, its sample's vocm_v in the run's values).
+     - Row gain_swing_mismatch (least 82.3 dB extracted, 81.0 dB schematic, its sample's vocm_v in the
+       run's values).
    * - R24
      - Start-up slows as the sources grow, since vbp carries most of the gate capacitance.
      - serious
      - The kick now pulls vbp down and vbn up, and is released when a copy of the core sink current
        exceeds a weak pull-up.
-     - Rows startup (4.85 us at worst) and startup_release at every corner; startup_crossing.
+     - Rows startup (4.78 us extracted, 4.85 us schematic, at worst) and startup_release at every corner;
+       startup_crossing.
    * - R25
      - The N booster's PMOS mirror cannot reach its margin by its own width.
      - moderate
@@ -196,5 +199,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
    * - R26
      - The CI estimate left out the model bench and the fault reruns.
      - minor
-     - The README gives the measured CI time with the extracted runs.
-     - README.
+     - The README gives the measured CI time of the run whose figures it shows (12 min 40 s wall, 93.8 min
+       CPU on 8 cores), with one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU)
+       timed alone. The model bench and the fault reruns come with the model and are not in it yet.
+     - README; the CI run of the drawn core.

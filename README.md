@@ -26,35 +26,50 @@ joins cmfb_out to cmfb_in, and joins each booster output to its cascode gate.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads and junction areas, none from the
-layout or the model, which are not built yet. Each is the worst over the five corners (tt_1v80_27,
-ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) in the `signoff run signoff/boota.toml` that
-`.ci/run` made from a fresh clone, with an empty HOME, on the circuits and benches of this revision.
+Two runs of this revision's circuits and benches give the figures below, each the worst over the five
+corners (tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) and, where a row says so, over
+its supply and temperature ends and mismatch samples:
 
-| Row | Limit | Worst, schematic | Where |
-|---|---|---|---|
-| dc_gain | at least 85 dB | 91.3 dB | ss_1v62_m40 |
-| gain_swing | at least 80 dB | 81.9 dB | ff, 1.62 V, -40 C |
-| ugb | at least 40 MHz | 76.6 MHz | ss_1v62_125 |
-| phase_margin | at least 60 deg | 74.8 deg | ff_1v98_m40 |
-| cm_phase_margin | at least 45 deg | 86.7 deg | ss_1v62_m40 |
-| settling | at most 180 ns | 91.9 ns | ss_1v62_m40 |
-| noise | at most 20 nV/rtHz | 17.2 nV/rtHz | ss_1v62_125 |
-| supply_current | at most 1.6 mA | 0.78 mA | tt_1v80_27 only |
-| function_typical | at most 0.05% | 0.0095% | tt_1v80_27 only |
-| function | at most 0.05% | 0.013% | ff_1v98_m40 |
-| booster_phase_margin | at least 60 deg | 75.3 deg | ff_1v98_125 |
-| startup | at most 10 us | 7.95 us | ff_1v98_125 |
-| startup_release | at most 1% | 1e-7% | ff_1v98_125 |
-| dc_gain_mismatch | at least 85 dB | 93.8 dB | tt_1v80_27, 10 samples |
-| gain_swing_mismatch | at least 80 dB | 87.1 dB | ss_1v62_m40 at -40 C, 10 samples |
-| offset_sigma (stretch) | at most 2 mV | 1.33 mV | tt_1v80_27, 30 samples |
-| gain_cold_stretch (stretch) | at least 95 dB | 91.3 dB, missed | ss_1v62_m40 |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* |  | not built yet (pending) |  |
+- **Extracted**: the `signoff run signoff/boota.toml` that `.ci/run` made from a fresh clone with an empty
+  HOME. boota_core in it is the drawn layout, extracted by signoff with Magic (capacitance, no wire
+  resistance); boota_bias and boota_sequencer are simulated from their netlists. signoff's table marks each
+  row "met on the schematic", since those two cells have no layout.
+- **Schematic**: `signoff sim signoff/boota.toml ac swing settle noise stage booster startup cmloop offset
+  --schematic`, the leaves' netlists in place of the layout.
 
-That CI run took 7 minutes 3 seconds of wall time on 8 cores, of which `signoff run` took 417 s. One
-settle run at ss_1v62_m40 took 67 s of CPU (its deck from `signoff sim signoff/boota.toml settle --corner
-ss_1v62_m40`, run alone).
+None comes from the model, which is not built yet.
+
+| Row | Limit | Extracted | Schematic | Where (extracted) |
+|---|---|---|---|---|
+| dc_gain | at least 85 dB | 91.4 dB | 91.4 dB | ff, 1.62 V, -40 C |
+| gain_swing | at least 80 dB | 84.6 dB | 84.2 dB | ff, 1.62 V, 125 C |
+| ugb | at least 40 MHz | 74.9 MHz | 77.1 MHz | ss_1v62_125 |
+| phase_margin | at least 60 deg | 65.3 deg | 70.8 deg | ff_1v98_m40 |
+| cm_phase_margin | at least 45 deg | 87.6 deg | 86.5 deg | ss_1v62_m40 |
+| settling | at most 180 ns | 95.4 ns | 92.4 ns | ss_1v62_m40 |
+| noise | at most 20 nV/rtHz | 17.2 nV/rtHz | 17.2 nV/rtHz | ss_1v62_125 |
+| supply_current | at most 1.6 mA | 0.81 mA | 0.81 mA | tt_1v80_27 only |
+| function_typical | at most 0.05% | 0.0081% | 0.0077% | tt_1v80_27 only |
+| function | at most 0.05% | 0.012% | 0.011% | ff_1v98_125 |
+| booster_phase_margin | at least 60 deg | 71.4 deg | 74.3 deg | ff_1v98_125 |
+| startup | at most 10 us | 4.78 us | 4.85 us | ff_1v98_m40 |
+| startup_release | at most 1% | 8.8e-5 % | 8.8e-5 % | ff_1v98_125 |
+| dc_gain_mismatch | at least 85 dB | 87.3 dB | 89.2 dB | ff, 1.62 V, -40 C, of 60 samples |
+| gain_swing_mismatch | at least 80 dB | 82.3 dB | 81.0 dB | ff, 1.62 V, 125 C, of 60 samples |
+| offset_sigma (stretch) | at most 2 mV | 0.97 mV | 1.18 mV | tt_1v80_27, 30 samples |
+| gain_cold_stretch (stretch) | at least 95 dB | 100.1 dB | 100.1 dB | ss_1v62_m40 |
+| core_dc_gain (boota_core.toml) | at least 85 dB | 95.1 dB | | ff_1v98_125, the core bench alone |
+| model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet (pending) | | |
+
+The mismatch samples of the layout are other draws than the schematic's, since each extracted finger draws
+its own mismatch, so those two columns differ by more than the wiring. signoff/boota_core.toml holds the
+drawn core to zero DRC errors (met), an LVS match (85 devices and 27 ports match) and its planted layout
+fault (caught by LVS).
+
+That CI run took 12 minutes 40 seconds of wall time and 93.8 minutes of user CPU time on 8 cores. Run alone
+on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle run 134 s (the decks of
+`signoff sim signoff/boota.toml ac` and `settle` at that corner). The schematic run took 5 minutes 45
+seconds of wall time and 43.8 minutes of CPU time.
 
 ## Ports of boota
 
@@ -81,7 +96,8 @@ Every target builds what it needs first: the leaf netlists from the xschem schem
 schematic from its leaves and spice/boota_core.spice, and the sequencer through Yosys to sky130_fd_sc_hd
 cells and SPICE.
 
-    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise at one corner, no mismatch (default tt_1v80_27)
+    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise on the extracted core at one corner, no mismatch
+                                   # (default tt_1v80_27; VIEW=--schematic runs the leaves' netlists instead)
     make mc                        # offset over 100 samples at typical, then the gain rows' samples at 1.62 V
     make layout                    # the drawn core: build/layout/boota_core.gds
     make extract                   # LVS and extraction of the core, then make sim's benches on it at CORNER
