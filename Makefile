@@ -57,6 +57,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 build/layout/boota_core.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/boota_booster_n.gds build/layout/boota_booster_p.gds: layout/booster_draw.tcl
 
 # the datasheet's picture of the drawn core, committed beside its generator
 layout-plot: build/layout/boota_core.gds

@@ -615,7 +615,9 @@ the gate on vbp" above. The settle run from a wrong .ic with a long warm-up was 
 The drawn core
 --------------
 
-Each block is drawn by its own Magic Tcl script in layout/ from the kit's device generators, and
+Each block is drawn by its own Magic Tcl script in layout/ from the kit's device generators (the two
+boosters' scripts share their paint, via and device procedures in layout/booster_draw.tcl; moving them
+there left the extracted core's netlist unchanged line for line), and
 layout/boota_core.tcl reads the four blocks' GDS files, places them and wires them on metal2 and metal3
 tracks, with metal4 for the bias lines outside the boosters and for cmfb_out. While drawing, each block was
 checked alone with ``signoff extract`` and signoff's DRC in a configuration of its own, and then the core:

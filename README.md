@@ -137,7 +137,7 @@ figure and every part of the specification not built yet.
 |---|---|
 | xschem | the leaf cells, drawn in xschem, with each size's reason and the typical operating point |
 | spice | boota_core and boota, hand-written |
-| layout | the Magic Tcl script of each drawn block and of boota_core |
+| layout | the Magic Tcl script of each drawn block and of boota_core, and the drawing procedures that the two boosters' scripts share |
 | rtl, syn | the sequencer in SystemVerilog and its Yosys script |
 | bench | ngspice testbenches; bench/project.toml holds the decks that hold no row |
 | signoff | boota.toml, boota_core.toml, the locked limits and the pending list |
