@@ -199,7 +199,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
    * - R26
      - The CI estimate left out the model bench and the fault reruns.
      - minor
-     - The README gives the measured CI time of the run whose figures it shows (12 min 40 s wall, 93.8 min
+     - The README gives the measured CI time of the run whose figures it shows (12 min 0 s wall, 89.0 min
        CPU on 8 cores), with one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU)
        timed alone. The model bench and the fault reruns come with the model and are not in it yet.
      - README; the CI run of the drawn core.

@@ -66,7 +66,8 @@ its own mismatch, so those two columns differ by more than the wiring. signoff/b
 drawn core to zero DRC errors (met), an LVS match (85 devices and 27 ports match) and its planted layout
 fault (caught by LVS).
 
-That CI run took 12 minutes 40 seconds of wall time and 93.8 minutes of user CPU time on 8 cores. Run alone
+That CI run took 12 minutes 0 seconds of wall time and 89.0 minutes of user CPU time on 8 cores (the run
+before it, on the same benches and figures, 12 minutes 40 seconds and 93.8 minutes). Run alone
 on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle run 134 s (the decks of
 `signoff sim signoff/boota.toml ac` and `settle` at that corner). The schematic run took 5 minutes 45
 seconds of wall time and 43.8 minutes of CPU time.
