@@ -66,7 +66,7 @@ layout-plot: build/layout/boota_core.gds
 # lvs and extraction of the core, then make sim's benches on the extracted netlist at one corner
 extract: build layout
 	signoff extract signoff/boota_core.toml boota_core
-	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
+	@$(MAKE) --no-print-directory sim CORNER=$(CORNER)
 
 sim: build layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
