@@ -486,7 +486,7 @@ Cf over Cf plus Cs (1/3). The input pair's capacitance is left out of the feedba
 ratio errs low. With the N boosters' 0.3 pF load the ratio was 1.11 to 1.23 at the five corners, under the
 1.2 of row booster_placement in bench/project.toml. The N boosters' MIM is now 10 um by 10 um (0.2 pF), and
 ``make placement`` gives 1.28 to 1.47 over the five corners and the fast 1.62 V cases, with the least booster
-phase margin 73.2 deg (row booster_phase_margin); with the P replica resistor of 16.5 kOhm it gives 1.30 to
+phase margin 73.2 deg (row booster_phase_margin); with the P replica resistor of 16.5 kOhm it gives, on the schematic, 1.30 to
 1.49, least at ff_1v62_m40.
 
 Stage bench at 1.4 Vpp
@@ -707,5 +707,6 @@ the matrix singular during gmin stepping where Sparse does not. The pivot thresh
 like a cure in that one case, but the whole schematic run with it lost 34 operating points. So every deck
 now uses the default solver: the whole schematic run then found every operating point by stepping, with
 every row met (its figures are the schematic column of the README). It costs time: on the extracted core at
-ss_1v62_m40 one swing level took 24.5 s of CPU with KLU and 38.4 s without, one ac run 9.1 s and 14.9 s, with
+ss_1v62_m40 (the first CI run's decks rerun with ``ngspice -b`` under signoff's .spiceinit, with and without
+the KLU line) one swing level took 24.5 s of CPU with KLU and 38.4 s without, one ac run 9.1 s and 14.9 s, with
 the same figures to 5 digits.

@@ -68,8 +68,8 @@ fault (caught by LVS).
 
 That CI run took 12 minutes 0 seconds of wall time and 89.0 minutes of user CPU time on 8 cores (the run
 before it, on the same benches and figures, 12 minutes 40 seconds and 93.8 minutes). Run alone
-on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle run 134 s (the decks of
-`signoff sim signoff/boota.toml ac` and `settle` at that corner). The schematic run took 5 minutes 45
+on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle run 134 s (the earlier CI run's own
+decks of benches ac and settle at that corner, rerun one at a time with `ngspice -b` under signoff's .spiceinit). The schematic run took 5 minutes 45
 seconds of wall time and 43.8 minutes of CPU time.
 
 ## Ports of boota
