@@ -19,7 +19,7 @@ VIEW ?=
 MC_SAMPLES ?= 100
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build layout layout-plot extract sim mc test unit margins switches cmcheck placement clean
+.PHONY: build layout layout-plot extract sim mc test unit margins switches cmcheck placement model-check records logic flow plots clean
 
 LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
 
@@ -45,7 +45,9 @@ build/seq/boota_sequencer.v: rtl/boota_sequencer.sv syn/boota_sequencer.ys
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/
 	yosys -q -s syn/boota_sequencer.ys -l build/seq/yosys.log
 
-build/seq/boota_sequencer.spice: build/seq/boota_sequencer.v tools/netlist_to_spice.py
+build/seq/boota_sequencer.json: build/seq/boota_sequencer.v
+
+build/seq/boota_sequencer.spice: build/seq/boota_sequencer.json tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 # the drawn core: one magic script per block, then the one that places and wires them
@@ -94,6 +96,26 @@ cmcheck: build
 # booster placement at the corners and the fast low-supply cases, start-up at its passive crossing
 placement: build
 	signoff sim bench/project.toml booster startup | tee build/placement.txt
+
+# the model bench at one corner; its fitted parameters become model/params/$(CORNER).txt
+model-check: build layout
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/boota.toml model --corner $(CORNER) --samples 0 --out build/signoff/model_check | tee build/model_check.txt
+
+# the model over the whole code range at every corner's parameter file
+records:
+	@echo "make records is not built yet"; exit 1
+
+# the sequencer's testbench and reset test, and its stock flow
+logic:
+	$(PYTHON) tools/logic_bench.py
+
+flow:
+	$(PYTHON) tools/flow_bench.py
+
+# the datasheet's plots
+plots:
+	@echo "make plots is not built yet"; exit 1
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 boota open-loop ac, sequencer held in reset
 .include boota_open.spice
 .include nodeset_open.spice
-* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
-* corners and samples (every stepping failed, design notes)
+.include servo.spice
+.include stage_load.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
@@ -15,31 +15,19 @@ vcmi cmi 0 {vicm}
 vac ac 0 dc 0 ac 1
 einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
 einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
-eservo servo 0 vol='-2000*(v(outp)-v(outn))'
-lservo servo corr 1e12
-cservo corr 0 1
+xservo outp outn 0 corr servo_dm
 
-* cm servo: output cm minus the cmfb node held at vcm minus vbn, the charge the refresh leaves on cs
-* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
+* cm servo
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
-lcm cmset cmfb 1e12
+xservocm outp outn vcm vbnref 0 cmfb servo_cm
 
 xdut vdd 0 inp inn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
 
 * next stage on each output: 2 pF, then cf in series with cs
-xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfp outp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp1 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp2 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfn outn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn1 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn2 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-rfbp fbp 0 1e12
-rfbn fbn 0 1e12
+xloadp outp next_stage
+xloadn outn next_stage
+xfeedp outp feedback_load
+xfeedn outn feedback_load
 
 .control
 * vbnref from a first operating point

@@ -1,10 +1,10 @@
 boota booster loop gains, each broken between a booster output and its cascode gate by double injection
 .include ../spice/boota_core.spice
 .include nodeset_core.spice
+.include servo.spice
+.include stage_load.spice
 .nodeset v(cmfb)=0.69 v(x_np)=0.93 v(y_np)=0.93 v(x_nn)=0.93 v(y_nn)=0.93
 + v(x_pp)={vdd-1.09} v(y_pp)={vdd-1.09} v(x_pn)={vdd-1.09} v(y_pn)={vdd-1.09}
-* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
-* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
@@ -16,15 +16,11 @@ vcmi cmi 0 1.2
 vac ac 0 dc 0 ac 0
 einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
 einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
-eservo servo 0 vol='-2000*(v(outp)-v(outn))'
-lservo servo corr 1e12
-cservo corr 0 1
+xservo outp outn 0 corr servo_dm
 
 * cm servo on the sensing side, as in the ac testbench
-* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
-lcm cmset cmfb 1e12
+xservocm outp outn vcm vbnref 0 cmfb servo_cm
 
 * middlebrook injection at each booster: vinj from the booster output to the cascode gate
 vinj_np x_np y_np dc 0 ac 0
@@ -42,18 +38,10 @@ xbias vdd 0 vbn vbp vcn vcp vrefn vrefp boota_bias
 xseq vdd 0 clk rst_n ph1 ph1_b ph2 ph2_b boota_sequencer
 
 * next stage on each output: 2 pF, then cf in series with cs
-xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfp outp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp1 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp2 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfn outn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn1 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn2 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-rfbp fbp 0 1e12
-rfbn fbn 0 1e12
+xloadp outp next_stage
+xloadn outn next_stage
+xfeedp outp feedback_load
+xfeedn outn feedback_load
 
 .control
 * vbnref from a first operating point

@@ -1,10 +1,10 @@
 boota_core open-loop dc gain, bias from a plain copy of the bias netlist, phases at their reset levels
 .include ../build/netlist/boota_bias_plain.spice
+.include servo.spice
+.include stage_load.spice
 .nodeset v(vbn)=0.69 v(vbp)={vdd-1.07} v(vcn)=0.98 v(vcp)={vdd-1.01}
 + v(vrefn)=0.2 v(vrefp)={vdd-0.26} v(xbias.kick)=0
 + v(outp)=0.8 v(outn)=0.8 v(cmfb)=0.7 v(bnp)=0.93 v(bnn)=0.93 v(bpp)={vdd-0.95} v(bpn)={vdd-0.95}
-* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
-* corners and samples (every stepping failed, design notes)
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
@@ -20,32 +20,21 @@ vph2b ph2_b 0 {vdd}
 vac ac 0 dc 0 ac 1
 einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
 einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
-eservo servo 0 vol='-2000*(v(outp)-v(outn))'
-lservo servo corr 1e12
-cservo corr 0 1
+xservo outp outn 0 corr servo_dm
 
 * cm servo as in the ac testbench, reading vbn through vbnref
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
-lcm cmset cmfb 1e12
+xservocm outp outn vcm vbnref 0 cmfb servo_cm
 
 xcore vdd 0 inp inn outp outn vcm cmfb cmfb vbn vbp vcn vcp vrefn vrefp
 + ph1 ph1_b ph2 ph2_b bnp bnp bnn bnn bpp bpp bpn bpn boota_core
 xbias vdd 0 vbn vbp vcn vcp vrefn vrefp boota_bias_plain
 
 * next stage on each output: 2 pF, then cf in series with cs
-xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfp outp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp1 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp2 fbp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfn outn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn1 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn2 fbn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-rfbp fbp 0 1e12
-rfbn fbn 0 1e12
+xloadp outp next_stage
+xloadn outn next_stage
+xfeedp outp feedback_load
+xfeedn outn feedback_load
 
 .control
 op

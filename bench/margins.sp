@@ -1,6 +1,7 @@
 boota headroom, vds minus vdsat of every amplifier, booster and bias device at the open-loop operating point
 .include boota_open.spice
 .include nodeset_open.spice
+.include servo.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.8
@@ -13,15 +14,11 @@ vac ac 0 0
 einp inp cmi vol='0.5*v(corr) + 0.5*v(ac)'
 einn inn cmi vol='-0.5*v(corr) - 0.5*v(ac)'
 vtarget target 0 0
-eservo servo 0 vol='-2000*(v(outp)-v(outn)-v(target))'
-lservo servo corr 1e12
-cservo corr 0 1
+xservo outp outn target corr servo_dm
 
 * cm servo
-* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
-lcm cmset cmfb 1e12
+xservocm outp outn vcm vbnref 0 cmfb servo_cm
 
 * the deck's temperature, for the goals that hold only when cold
 btemp celsius 0 v=temper

@@ -2,8 +2,8 @@ boota settling in a gain-of-2 capacitive amplifier, 10 MHz master clock
 .include boota_open.spice
 .include nodeset_open.spice
 .include stage_switch.spice
-* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
-* corners and samples (every stepping failed, design notes)
+.include servo.spice
+.include stage_load.spice
 * with the drawn core, source stepping alone lost the operating point at ss_1v62_m40; gmin stepping
 * from 1e-11 S (far below the outputs' own conductance) finds it
 .options reltol=1e-5 method=gear gmin=1e-11
@@ -28,31 +28,23 @@ rsp srcp_ideal srcp 1k
 rsn srcn_ideal srcn 1k
 
 * cm preset: the servo sets the refreshed charge through the operating point and holds no charge after it
-* the servo reads vbn through vbnref, set from a first operating point: tied to the live vbn node, it stops gmin stepping
 vbnref vbnref 0 0.7
-ecm cmset 0 vol='0.5*(v(outp)+v(outn)) - v(vcm) + v(vbnref)'
-lcm cmset cmfb 1e12
+xservocm outp outn vcm vbnref 0 cmfb servo_cm
 
 xdut vdd 0 sump sumn outp outn vcm clk rst_n cmfb vbn ph1 ph1_b ph2 ph2_b boota_open
 
 * cs 2 pF and cf 1 pF per side from unit cells, top plates on the summing nodes
-xcsp1 sumn srcp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp2 sumn srcp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfp sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn1 sump srcn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn2 sump srcn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfn sump outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcapp sumn srcp outp stage_caps
+xcapn sump srcn outn stage_caps
 
 * 2 pF next stage on each output
-xclp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xclp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloadp outp next_stage
+xloadn outn next_stage
 
 * ph1 reset: summing nodes to the input cm, outputs to zero differential
-xrsp sump cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
-xrsn sumn cmi ph1 ph1_b vdd 0 stage_tg wn=10 wp=40
-xrout outp outn ph1 ph1_b vdd 0 stage_tg wn=40 wp=40
+xrsp sump cmi ph1 ph1_b vdd 0 sum_tg
+xrsn sumn cmi ph1 ph1_b vdd 0 sum_tg
+xrout outp outn ph1 ph1_b vdd 0 out_tg
 
 .control
 * vbnref from a first operating point

@@ -1,7 +1,5 @@
 boota bias start-up with the clock held, supply ramped from zero in 100 ns and in 5 us
 .include ../spice/boota.spice
-* the default solver: klu, 1.6 times as fast on the extracted core, lost the schematic's operating point at some
-* corners and samples (every stepping failed, design notes)
 .param ramp=100n
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

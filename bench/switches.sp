@@ -9,11 +9,11 @@ vlevel level 0 0.3
 * the cmfb gates copy their sizes from boota_cmfb (nfet and pfet 4/0.15)
 xcmfb level cmfb_b on on_b vdd 0 stage_tg wn=4 wp=4
 vdcmfb cmfb_b level 1m
-xsample level sample_b on on_b vdd 0 stage_tg wn=40 wp=80
+xsample level sample_b on on_b vdd 0 sample_tg
 vdsample sample_b level 1m
-xsum level sum_b on on_b vdd 0 stage_tg wn=10 wp=40
+xsum level sum_b on on_b vdd 0 sum_tg
 vdsum sum_b level 1m
-xout level out_b on on_b vdd 0 stage_tg wn=40 wp=40
+xout level out_b on on_b vdd 0 out_tg
 vdout out_b level 1m
 
 .control
