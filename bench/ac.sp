@@ -49,5 +49,8 @@ let ugb_mhz = ugb/1e6
 let pm_deg = 180 + phase_ugb
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gdb gph
 .endc
 .end

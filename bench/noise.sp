@@ -48,5 +48,14 @@ let vn_1mhz_nv = inoise_spectrum*1e9
 let vout_1mhz_nv = onoise_spectrum*1e9
 echo "vout_1mhz_nv = $&vout_1mhz_nv"
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
+
+* spectrum for the datasheet plot, after the row's own point. The sweep leaves its integrated-noise
+* plot current, and the spectrum is the plot before it.
+noise v(outp,outn) vac dec 10 1e3 1e9
+setplot previous
+let vn_nv = inoise_spectrum*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat vn_nv
 .endc
 .end

@@ -67,5 +67,9 @@ end
 let gain_min_db = vecmin(gains)
 print levels gains
 echo "gain_min_db = $&gain_min_db"
+setscale levels
+set wr_singlescale
+set wr_vecnames
+wrdata swing.dat gains
 .endc
 .end
