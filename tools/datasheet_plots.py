@@ -326,8 +326,8 @@ def model_settling(args):
     runs = [(folder.name,) + read_model_run(folder) for folder in folders]
     view = view_of(folders)
 
-    made = ", ".join(f"make model-check CORNER={folder.name}" for folder in folders)
-    note = (f"{made} (signoff sim signoff/boota.toml model --corner CORNER --samples 0 --out {args.model_run}), "
+    corners = ",".join(folder.name for folder in folders)
+    note = (f"signoff sim signoff/boota.toml model --corner {corners} --samples 0 --out {args.model_run}, "
             f"the settle stage of bench settle. View: the model in Icarus against the transistors, {view}.")
     fig, (wave, error) = figure("Real-number model against the transistors in the settle stage", note, rows=2,
                                 sharex=False)
@@ -430,7 +430,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/plots", help="run folder of the signoff sim of make plots")
     parser.add_argument("--command", required=True, help="the signoff sim command that made --run, for the footnotes")
-    parser.add_argument("--model-run", default="build/signoff/model_check", help="run folder of make model-check")
+    parser.add_argument("--model-run", default="build/signoff/model_check", help="run folder of the model bench")
     parser.add_argument("--records", default="doc/records.csv")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")

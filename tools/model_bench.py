@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Fit the real-number model of boota at one corner and compare its settling with the transistors'."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+TOOLS = Path(__file__).resolve().parent
+ROOT = TOOLS.parent
+sys.path.insert(0, str(TOOLS))
+from check_log import LogError, check  # noqa: E402
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+import settle  # noqa: E402
+from settle import SettleError  # noqa: E402
+
+DECKS = ROOT / "bench" / "model"
+CELLS = ("boota_core", "boota_bias", "boota_sequencer")
+SETTLE_STOP = 3.05e-6
+
+# the lines that signoff puts in the .spiceinit of its own runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def check_netlist(path):
+    text = Path(path).read_text(errors="replace")
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+    missing = [cell for cell in CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"{path} defines no {', '.join(missing)}; the bench's cell key must list {', '.join(CELLS)}")
+
+
+def run_deck(name, folder, header, netlist):
+    """Write the deck with the corner's header and netlist, run ngspice on it, and check its log."""
+    source = DECKS / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            included = (source.parent / match.group(1).strip('"')).resolve()
+            line = f".include {included}"
+        body.append(line)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"] + body) + "\n")
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    try:
+        check(text)
+    except LogError as error:
+        raise BenchError(f"{log}: {error}") from None
+    return text
+
+
+def data_file(folder, name):
+    path = folder / name
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
+
+
+def source_steps(deck_text):
+    """Time (ns) and value of each point of the pwl on the deck's vsrc line."""
+    joined = re.sub(r"\n\+", " ", deck_text)
+    match = re.search(r"^vsrc\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", joined, re.I | re.M)
+    if not match:
+        raise BenchError("the settle deck has no vsrc pwl source")
+    words = match.group(1).split()
+    if len(words) < 4 or len(words) % 2:
+        raise BenchError("the settle deck's pwl does not hold pairs of time and value")
+    points = []
+    for when, value in zip(words[::2], words[1::2]):
+        try:
+            seconds = float(when[:-1]) * 1e-9 if when.lower().endswith("n") else float(when)
+            points.append((seconds * 1e9, float(value)))
+        except ValueError:
+            raise BenchError(f"the settle deck's pwl holds {when} {value}") from None
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError("the settle deck's pwl times do not increase")
+    return points
+
+
+def run_model(folder, parameters):
+    stimulus = folder / "model_stimulus.txt"
+    steps = source_steps((DECKS / "settle.sp").read_text())
+    stimulus.write_text("".join(f"{when:.6f} {value:.9g}\n" for when, value in steps))
+    build = folder / "model_settle.vvp"
+    sources = [ROOT / "tb" / "boota_model_settle_tb.sv", ROOT / "rtl" / "boota_model.sv", ROOT / "rtl" / "boota_sequencer.sv"]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(path) for path in sources],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed: {compile_run.stderr.strip()}")
+    output = folder / "model_settle.dat"
+    run = subprocess.run(["vvp", "-n", str(build), f"+boota_model_params={parameters}", f"+stimulus={stimulus}",
+                          f"+out={output}"],
+                         cwd=folder, capture_output=True, text=True)
+    (folder / "model_settle.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"error|fatal", run.stdout + run.stderr, re.I):
+        raise BenchError(f"the model run failed, see {folder / 'model_settle.log'}")
+    data = model_fit.read_columns(data_file(folder, "model_settle.dat"), ("vod", "vid", "ph2"), "model_settle.dat", min_rows=1000)
+    data["time"] = data.pop("scale")
+    return data
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        check_netlist(env["SIGNOFF_NETLIST"])
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        for name in ("ac", "swing", "step", "settle"):
+            run_deck(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+
+        parameters = model_fit.fit_all(folder)
+        path = folder / f"boota_model_{env['SIGNOFF_CORNER']}.txt"
+        path.write_text(model_fit.format_parameters(parameters, env["SIGNOFF_CORNER"]))
+
+        transistor_data = settle.read_data(data_file(folder, "settle.dat"))
+        model_data = run_model(folder, path)
+        for label, data in (("settle.dat", transistor_data), ("model_settle.dat", model_data)):
+            if data["time"][-1] < SETTLE_STOP:
+                raise BenchError(f"{label} stops at {data['time'][-1] * 1e9:.1f} ns, short of {SETTLE_STOP * 1e9:.0f} ns")
+        transistor = settle.settle_times(transistor_data)
+        model = settle.settle_times(model_data)
+    except (BenchError, FitError, SettleError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    if len(model) != len(transistor):
+        print(f"model: the model settled {len(model)} steps, the transistors {len(transistor)}", file=sys.stderr)
+        return 1
+    t_transistor = max(duration for _, duration, _ in transistor)
+    t_model = max(duration for _, duration, _ in model)
+    for (edge, duration, size), (_, model_duration, _) in zip(transistor, model):
+        print(f"step at {edge * 1e9:.1f} ns of {size:+.3f} V: transistors {duration * 1e9:.2f} ns, model {model_duration * 1e9:.2f} ns")
+    for name in model_fit.PARAMETERS + ("fit_rms",):
+        print(f"{name} = {parameters[name]:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"transistor_settle_ns = {t_transistor * 1e9:.3f}")
+    print(f"model_settle_ns = {t_model * 1e9:.3f}")
+    print(f"settle_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
