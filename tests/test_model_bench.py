@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -33,26 +32,6 @@ def test_netlist_must_hold_the_three_cells(tmp_path):
         model_bench.check_netlist(netlist)
     netlist.write_text(netlist.read_text() + ".SUBCKT boota_sequencer a\n.ends\n")
     model_bench.check_netlist(netlist)
-
-
-def circuit_lines(path, names):
-    """Element lines of a deck whose names are listed, with continuations joined and spaces folded."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    lines = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in names:
-            lines[words[0].lower()] = " ".join(words).lower()
-    return lines
-
-
-def test_settle_deck_matches_the_signoff_settle_bench():
-    names = {"vdd", "vcm", "vcmi", "vclk", "rclk", "vrst", "vsrc", "esp", "esn", "rsp", "rsn", "xservocm",
-             "xdut", "xcapp", "xcapn", "xloadp", "xloadn", "xrsp", "xrsn", "xrout"}
-    ours = circuit_lines(ROOT / "bench" / "model" / "settle.sp", names)
-    theirs = circuit_lines(ROOT / "bench" / "settle.sp", names)
-    assert ours.keys() == names
-    assert ours == theirs
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):

@@ -18,6 +18,7 @@ import settle  # noqa: E402
 from settle import SettleError  # noqa: E402
 
 DECKS = ROOT / "bench" / "model"
+SETTLE_DECK = ROOT / "bench" / "settle.sp"
 CELLS = ("boota_core", "boota_bias", "boota_sequencer")
 SETTLE_STOP = 3.05e-6
 
@@ -50,15 +51,22 @@ def check_netlist(path):
         raise BenchError(f"{path} defines no {', '.join(missing)}; the bench's cell key must list {', '.join(CELLS)}")
 
 
-def run_deck(name, folder, header, netlist):
-    """Write the deck with the corner's header and netlist, run ngspice on it, and check its log."""
-    source = DECKS / f"{name}.sp"
+def run_deck(source, folder, header, netlist):
+    """Write the deck with the corner's header and netlist, run ngspice on it, and check its log.
+
+    boota_open.spice is taken from bench/model, whose copy leaves the cells to signoff's netlist.
+    """
+    name = source.stem
     lines = source.read_text().splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            included = (source.parent / match.group(1).strip('"')).resolve()
+            included = match.group(1).strip('"')
+            if Path(included).name == "boota_open.spice":
+                included = DECKS / "boota_open.spice"
+            else:
+                included = (source.parent / included).resolve()
             line = f".include {included}"
         body.append(line)
     deck = folder / f"{name}.sp"
@@ -107,7 +115,7 @@ def source_steps(deck_text):
 
 def run_model(folder, parameters):
     stimulus = folder / "model_stimulus.txt"
-    steps = source_steps((DECKS / "settle.sp").read_text())
+    steps = source_steps(SETTLE_DECK.read_text())
     stimulus.write_text("".join(f"{when:.6f} {value:.9g}\n" for when, value in steps))
     build = folder / "model_settle.vvp"
     sources = [ROOT / "tb" / "boota_model_settle_tb.sv", ROOT / "rtl" / "boota_model.sv", ROOT / "rtl" / "boota_sequencer.sv"]
@@ -133,8 +141,8 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         check_netlist(env["SIGNOFF_NETLIST"])
         (folder / ".spiceinit").write_text(SPICEINIT)
-        for name in ("ac", "swing", "step", "settle"):
-            run_deck(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        for source in (DECKS / "ac.sp", DECKS / "swing.sp", DECKS / "step.sp", SETTLE_DECK):
+            run_deck(source, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
         parameters = model_fit.fit_all(folder)
         path = folder / f"boota_model_{env['SIGNOFF_CORNER']}.txt"
