@@ -710,3 +710,227 @@ every row met (its figures are the schematic column of the README). It costs tim
 ss_1v62_m40 (the first CI run's decks rerun with ``ngspice -b`` under signoff's .spiceinit, with and without
 the KLU line) one swing level took 24.5 s of CPU with KLU and 38.4 s without, one ac run 9.1 s and 14.9 s, with
 the same figures to 5 digits.
+
+Real-number model
+-----------------
+
+rtl/boota_model.sv models the amplifier in its residue stage. The input pair is a transconductance gm whose
+drive passes through the booster doublet and a second pole, is clipped at the slew current, and charges
+the output node (c_out with cf). The summing node follows from charge conservation on cs, cf and the
+input capacitance, with the charge that ph1 leaves. The static gain is 1/A at the seven output levels of
+the swing deck, interpolated linearly, and the input offset comes from the operating point. Between events
+the model is linear, or slewing, in three or four states; it evaluates each state's exponential in closed
+form from the eigenvalues and finds the end of slewing by regula falsi, so a phase costs a few evaluations
+whatever its length.
+
+The model bench (tools/model_bench.py, bench ``model``) runs four decks at the corner on the extracted core
+with the bias and the sequencer: the stage of bench/settle.sp held in its amplifying phase in ac, whose vo/vx
+from 100 kHz to 1 GHz is fitted with the pole, the doublet, the second pole and the feedthrough of cf; the
+open-loop gain at seven levels over plus and minus 0.7 V (bench/model/swing.sp); a 1.4 V step of the same
+stage, whose slope from 10% to 40% of the step gives the slew rate; and bench/settle.sp itself. The fitted
+model then runs the same stimulus in Icarus, and both waveforms are measured by tools/settle.py.
+
+Two first attempts failed. The open-loop curve of bench/ac.sp (cf in series with cs as the load) gave a
+closed-loop time constant of 6.2 ns at tt against the transistors' 7.4 ns, because in the stage cf loads the
+output in full and the 1 kOhm source slows the feedback, so the fit now uses the stage itself. 1/A over
+the swing was first a polynomial of degree 4; at ss_1v62_125, where the gain falls from 104k at zero to 56k
+at 0.7 V, it missed by 2.2% rms, so the model now interpolates between the swing levels. A second pole
+(180 MHz to 300 MHz) was needed beside the dominant pole and the doublet.
+
+``make model-check CORNER=...`` at each corner (one at a time on the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - settle_error_pct
+     - CPU (s)
+   * - tt_1v80_27
+     - 74.42
+     - 74.3
+     - 0.16
+     - 111
+   * - ss_1v62_m40
+     - 95.36
+     - 94.9
+     - 0.49
+     - 163
+   * - ss_1v62_125
+     - 93.01
+     - 92.6
+     - 0.44
+     - 147
+   * - ff_1v98_m40
+     - 59.36
+     - 59.1
+     - 0.43
+     - 187
+   * - ff_1v98_125
+     - 59.48
+     - 59.2
+     - 0.47
+     - 171
+
+The fitted parameters are committed in model/params, one file per corner, and serve ``make records`` and the
+sequencer's testbench. The model leaves out charge injection and switch resistance in ph1 and the ph2 join,
+the common-mode loop, noise, and the gain beyond 0.7 V, where it holds its end values.
+
+Model records
+-------------
+
+``make records`` (tools/model_records.py with tb/boota_records_tb.sv) runs the model in the residue stage of
+bench/stage.sp (40 MHz, ph2 of 200 ns) over 8192 input levels from -0.35 V to 0.35 V at each corner's
+parameter file, in 15.6 s for the five corners, and writes doc/records.csv. Errors are against twice the
+sampled input, in LSB of 13 bits over the 1.4 Vpp output (170.9 uV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error
+     - Worst error
+     - Worst error after gain and offset
+   * - tt_1v80_27
+     - -0.0042%
+     - -0.173 LSB
+     - -0.0015 LSB
+   * - ss_1v62_m40
+     - -0.0038%
+     - 0.157 LSB
+     - 0.0011 LSB
+   * - ss_1v62_125
+     - -0.0038%
+     - 0.171 LSB
+     - 0.0144 LSB
+   * - ff_1v98_m40
+     - -0.0070%
+     - -0.286 LSB
+     - -0.0013 LSB
+   * - ff_1v98_125
+     - -0.0072%
+     - -0.308 LSB
+     - -0.0112 LSB
+
+Every corner stays within a third of an LSB. The records hold finite gain, static nonlinearity and
+incomplete settling only; the transistor stage (row function, 0.0081% at tt) shows about twice the model's
+gain error, the rest being the switches' charge, which the model does not hold.
+
+Sequencer testbench
+-------------------
+
+tb/boota_sequencer_tb.sv runs the RTL at 40 MHz against a reference count of the 16-clock period. Every edge
+of ph1, ph2 and their complements must fall on the clock or reset edge at which the reference changes that
+output, edges are counted against the reference, ph1 and ph2 must never both be high, each must rise at
+least one clock after the other falls, and the complements must be exact inverses at every mid-clock and
+just after every clock and reset edge. Reset is held from the start over three clock edges and asserted
+asynchronously inside ph2 (held over two edges), inside ph1 (a 5 ns pulse) and in each gap, with release
+between clock edges. The first seven periods drive the real-number model (model/params/tt_1v80_27.txt) with
+inputs from -0.35 V to 0.35 V; the output at the end of ph2 must equal twice the sample within 0.17 mV
+(1 LSB of 13 bits over 1.4 V). The run makes 1812 checks; the worst residue error is 30 uV.
+
+A reset asserted during ph2 raises ph1 at the instant that ph2 falls, through two flip-flops, so in gates
+the two can overlap by tens of picoseconds. Reset holds the stage in its sampling phase by design, so the
+testbench exempts edges made by reset from its gap check.
+
+tb/boota_sequencer_reset_tb.sv asserts reset with the clock stopped from the power-up state, holds it over
+clock edges and asserts it again mid-period. It reads the four outputs at 94 points and fails on any x or
+z, on the RTL and on build/seq/boota_sequencer.v with the kit's functional cell models (-DFUNCTIONAL
+-DUNIT_DELAY=#1). Both pass. tools/logic_bench.py runs both in Icarus in about 2 s.
+
+Sequencer flow
+--------------
+
+flow/run.sh takes rtl/boota_sequencer.sv through the stock OpenROAD flow on sky130hd with flow/config.mk and
+flow/constraint.sdc. The flow writes only into its work folder, under a variant named after the clock
+period, and runs on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Die, core
+     - 0 0 60 60 um, 10 10 50 50 um
+   * - Placement density
+     - 0.4
+   * - Corners
+     - slow ss_n40C_1v60, fast ff_n40C_1v95
+   * - Repair margins
+     - setup 0.2 ns, hold 0.1 ns
+   * - Clock
+     - clk, 25 ns, uncertainty 0.25 ns (setup) and 0.1 ns (hold)
+   * - Ports
+     - rst_n from buf_2 with 20% of the period as input delay, phases with 50 fF and 20% output delay
+   * - Transition limit
+     - 0.5 ns
+   * - Repair after the clock tree
+     - POST_CTS_TCL with the clock propagated (SKIP_CTS_REPAIR_TIMING = 1)
+
+The slow view is the cold one, because at 1.60 V the ss cells are slower at -40 C than at 100 C (16.91 ns
+against 17.32 ns of setup slack on the same layout). The kit has no 1.62 V or 1.98 V cell views, so 1.60 V
+and 1.95 V stand in. Without the transition limit the flow drove the phases through clkdlybuf4s15_1 cells
+with 1.03 ns edges at the slow corner; with it the drivers are buf_4 and the edges 0.12 ns.
+
+tools/flow_bench.py times 6_final.odb in OpenSTA with the flow's SPEF, one Liberty at a time, with a 5%
+derate (0.95 early, 1.05 late). Routing ends with no DRC or antenna violation. The SPEF is the flow's
+single nominal extraction, used at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Setup slow
+     - Setup fast
+     - Hold slow
+     - Hold fast
+   * - 40 MHz
+     - 17.621 ns
+     - 19.136 ns
+     - 0.780 ns
+     - 0.176 ns
+   * - 80 MHz (``make flow PERIOD=12.5``, outside CI)
+     - 7.621 ns
+     - 9.136 ns
+     - 0.780 ns
+     - 0.176 ns
+
+The routed block holds 47 standard cells in 414.1 um2 (27% of the 1506 um2 core): 8 flip-flops, 11 logic
+cells, 4 clock-tree buffers, 8 port and repair buffers and 16 tap cells.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project; the runs below were
+made the same way by hand on a copy before the entries were written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+     - Run on the copy
+   * - bias_startup_kick_to_vss
+     - the start-up's kick node labelled vss in boota_bias, so the legs never conduct
+     - row startup
+     - t_start_us 15 (the run length) at tt_1v80_27, the core current 36 pA
+   * - bias_resistor_narrow
+     - rcore at the kit's narrowest res_high_po width (0.35 um), so the bias currents fall to about a quarter
+     - row model_settling (model_settle_ns at most 180 ns)
+     - model 161.2 ns at tt_1v80_27, 213.7 ns at ss_1v62_m40 and 193.9 ns at ss_1v62_125 (slew 26.7 V/us at tt
+       against 66.3 V/us)
+   * - seq_ph2_early
+     - ph2 from slot 6, one clock early, so the gap before amplification is gone
+     - row sequencer_bench
+     - 81 failed checks
+   * - amp_cascode_gate_via (signoff/boota_core.toml)
+     - a via2 of the PMOS cascodes' gate strap left out
+     - lvs
+     - LVS mismatch
+
+A bias resistor of twice the length (L 12.6 um) was tried first for the second fault. It gave a model
+settling of 140.2 ns at tt_1v80_27 and 184.6 ns at ss_1v62_m40, caught only at that corner by 5 ns, so the
+narrower width, which cuts the current further, was kept. The transistors' own settling row also misses
+with that fault (191 ns to 195 ns at the ss corners), as a slower amplifier should.

@@ -38,7 +38,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - A large step steers more than the PMOS source current into one side, collapsing a folding node.
      - serious
      - PMOS sources at 1.3 times the tail.
-     - Bench settle prints fold_min_v, the lowest folding node during the steps.
+     - Bench settle prints fold_min_v, the lowest folding node during the steps; rows settling and
+       model_agreement at ss_1v62_m40 and ss_1v62_125 (the model's slew current is fitted from a 1.4 V step).
    * - R5
      - Clocked benches start with the CMFB charge undefined.
      - serious
@@ -51,12 +52,14 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - serious
      - t_start_us is the run length when the core never reaches half its design current; i_start_pct is
        the start-up leg against the core current at the end of each ramp.
-     - Rows startup and startup_release at five corners.
+     - Rows startup and startup_release at five corners; the planted fault bias_startup_kick_to_vss (start-up
+       legs held off) fails row startup.
    * - R7
      - CI time does not close.
      - serious
-     - CMFB preset through the operating point, short transient decks, mismatch only where a row asks.
-     - CI time measured and written in the README.
+     - CMFB preset through the operating point, short transient decks, mismatch only where a row asks, a
+       model bench of four short decks, circuit faults aimed at the start-up bench and the model bench.
+     - CI time measured and written in the README (CI_TIME).
    * - R8
      - Noise at 1 MHz exceeds 20 nV/rtHz with a 40 um2 pair.
      - serious
@@ -71,7 +74,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - No configuration can check DRC, LVS or extraction.
      - serious
      - signoff/boota_core.toml of kind analog once the core is drawn.
-     - Not built yet; listed in signoff/pending.
+     - signoff/boota_core.toml: DRC (zero errors), LVS (85 devices and 27 ports match) and its planted layout
+       fault amp_cascode_gate_via, caught by LVS.
    * - R11
      - One 2 pF device against one 1 pF device follows the MIM corner, a 0.25% gain error.
      - moderate
@@ -199,7 +203,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
    * - R26
      - The CI estimate left out the model bench and the fault reruns.
      - minor
-     - The README gives the measured CI time of the run whose figures it shows (12 min 0 s wall, 89.0 min
-       CPU on 8 cores), with one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU)
-       timed alone. The model bench and the fault reruns come with the model and are not in it yet.
+     - The README gives the measured CI time of the run whose figures it shows, with the model bench at five
+       corners (111 s to 187 s of CPU each) and the three circuit and logic faults' reruns in it (CI_TIME), and
+       one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU) timed alone.
      - README; the CI run of the drawn core.

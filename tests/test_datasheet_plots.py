@@ -42,7 +42,7 @@ def test_records_by_corner_and_code():
     records = plots.read_records(CASES / "plots_records.csv")
     assert sorted(records) == ["ss_1v62_m40", "tt_1v80_27"]
     codes, errors = records["tt_1v80_27"]
-    assert list(codes) == [64, 2048, 4096, 8128]
+    assert list(codes) == [63.5, 2111.5, 4159.5, 8127.5]
     assert list(errors) == [-0.10, -0.04, 0.02, 0.12]
     assert records["ss_1v62_m40"][1][-1] == 0.35
 
@@ -186,3 +186,23 @@ def test_unfinished_model_run_fails(tmp_path):
     (folder / "model_settle.dat").write_text("time vod vid ph2\n0 0 0\n")
     with pytest.raises(plots.PlotError, match="model_settle.dat"):
         plots.read_model_run(folder)
+
+
+def test_clocked_noise_of_a_flat_density():
+    # 10 nV/rtHz flat, beta 0.25, 100 MHz: a 25 MHz closed-loop pole, so about 40 nV * sqrt(pi/2 * 25 MHz)
+    frequency = np.logspace(0, 12, 20001)
+    curve = {"frequency": frequency, "vn_nv": np.full_like(frequency, 10.0)}
+    expected = 40e-9 * math.sqrt(math.pi / 2 * 25e6)
+    assert plots.clocked_noise(curve, 0.25, 100e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_feedback_factor(tmp_path):
+    params = tmp_path / "corner.txt"
+    params.write_text("# generated\nc_unit_pf = 1.0\nc_in_pf = 1.0\n")
+    assert plots.feedback_factor(params) == pytest.approx(0.25)
+    params.write_text("c_unit_pf = 1.0\n")
+    with pytest.raises(plots.PlotError, match="c_in_pf"):
+        plots.feedback_factor(params)
+    params.write_text("c_unit_pf = 1.0\nc_in_pf = one\n")
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.feedback_factor(params)

@@ -94,7 +94,8 @@ def read_settle(path):
 
 
 def read_records(path):
-    """doc/records.csv: comment lines, then corner, code and error_lsb, at least 4 codes a corner."""
+    """doc/records.csv: comment lines, then quantity, first_code, last_code and one column a corner; the
+    error_lsb rows hold the worst signed error of each code bin, at least 4 bins."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
@@ -103,26 +104,28 @@ def read_records(path):
     if not lines:
         raise PlotError(f"{path} is empty")
     reader = csv.DictReader(lines)
-    missing = {"corner", "code", "error_lsb"} - set(reader.fieldnames or [])
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(sorted(missing))}")
-    corners = {}
+    fields = reader.fieldnames or []
+    if fields[:3] != ["quantity", "first_code", "last_code"] or len(fields) < 4:
+        raise PlotError(f"{path} has no columns quantity, first_code, last_code and a corner")
+    corners = {corner: [] for corner in fields[3:]}
     for number, row in enumerate(reader, 2):
         if None in row or None in row.values():
             raise PlotError(f"{path} data line {number} has the wrong number of fields")
+        if row["quantity"] != "error_lsb":
+            continue
         try:
-            code, error = float(row["code"]), float(row["error_lsb"])
+            first, last = int(row["first_code"]), int(row["last_code"])
+            errors = [float(row[corner]) for corner in corners]
         except ValueError:
             raise PlotError(f"{path} data line {number} is not numeric") from None
-        if not (math.isfinite(code) and math.isfinite(error)) or not 0 <= code < 8192:
+        if not 0 <= first <= last < 8192 or not all(math.isfinite(error) for error in errors):
             raise PlotError(f"{path} data line {number} is out of range")
-        corners.setdefault(row["corner"].strip(), []).append((code, error))
-    if not corners:
-        raise PlotError(f"{path} holds no records")
+        for corner, error in zip(corners, errors):
+            corners[corner].append((0.5 * (first + last), error))
     result = {}
     for corner, points in corners.items():
         if len(points) < 4:
-            raise PlotError(f"{path} holds {len(points)} codes at {corner}, fewer than 4")
+            raise PlotError(f"{path} holds {len(points)} code bins at {corner}, fewer than 4")
         points.sort()
         result[corner] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
     return result
@@ -276,13 +279,54 @@ def settling(args):
     save(fig, Path(args.out) / "settling.png")
 
 
+def read_figure(path, name):
+    """A figure printed as 'name = value' in a run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    match = re.search(rf"^{name}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
+    if not match:
+        raise PlotError(f"{path} prints no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise PlotError(f"{path}: {name} = {match.group(1)} is not a number") from None
+
+
+def feedback_factor(params_path):
+    """cf over cf, cs and the summing node's own capacitance, from a model parameter file."""
+    unit = read_figure(params_path, "c_unit_pf")
+    summing = read_figure(params_path, "c_in_pf")
+    return unit / (3 * unit + summing)
+
+
+def clocked_noise(curve, beta, ugb_hz):
+    """Output noise (V rms) of the amplifier in the closed stage: the input-referred density times the
+    noise gain 1/beta, through a single closed-loop pole at beta times the unity-gain frequency."""
+    frequency = curve["frequency"]
+    density = curve["vn_nv"] * 1e-9 / beta
+    closed = beta * ugb_hz
+    power = density ** 2 / (1 + (frequency / closed) ** 2)
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
 def noise(args):
     folders = [case_folder(args.run, "noise", corner) for corner in CORNERS]
     curves = [read_noise(folder / "noise.dat") for folder in folders]
     view = view_of(folders)
 
+    # clocked estimate, from the ac run's unity-gain frequency and the model's capacitances at each corner
+    estimates = []
+    for corner, curve in zip(CORNERS, curves):
+        ugb_hz = 1e6 * read_figure(case_folder(args.run, "ac", corner) / "run.log", "ugb_mhz")
+        beta = feedback_factor(Path(args.params) / f"{corner}.txt")
+        estimates.append(clocked_noise(curve, beta, ugb_hz))
+        print(f"clocked noise estimate {corner}: beta {beta:.3f}, {estimates[-1] * 1e6:.0f} uV rms at the output")
+
     note = ("From .noise of the open-loop amplifier, because ngspice has no periodic noise analysis, so the "
-            "noise of the clocked stage is an estimate. " + sim_note(args.command, "noise", CORNERS, view))
+            "noise of the clocked stage is an estimate: this density through the stage's noise gain and closed-loop "
+            f"pole gives {min(estimates) * 1e6:.0f} to {max(estimates) * 1e6:.0f} uV rms at the output. "
+            + sim_note(args.command, "noise", CORNERS, view))
     fig, (axes,) = figure("Input-referred noise density", note)
     for corner, curve in zip(CORNERS, curves):
         axes.loglog(curve["frequency"], curve["vn_nv"], linewidth=1, label=corner)
@@ -360,7 +404,7 @@ def residue_error(args):
     for corner, (codes, errors) in records.items():
         axes.plot(codes, errors, linewidth=1, marker=".", markersize=3, label=corner)
     axes.set_xlabel("code (13 bits)")
-    axes.set_ylabel("transfer error (LSB of 13 bits)")
+    axes.set_ylabel("worst error in each bin (LSB of 13 bits)")
     axes.legend(loc="best")
     save(fig, Path(args.out) / "residue_error.png")
 
@@ -432,6 +476,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the signoff sim command that made --run, for the footnotes")
     parser.add_argument("--model-run", default="build/signoff/model_check", help="run folder of the model bench")
     parser.add_argument("--records", default="doc/records.csv")
+    parser.add_argument("--params", default="model/params", help="the model's parameter files, for the noise estimate")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     args = parser.parse_args(argv)

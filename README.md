@@ -26,7 +26,7 @@ joins cmfb_out to cmfb_in, and joins each booster output to its cascode gate.
 
 ## Results
 
-Two runs of this revision's circuits and benches give the figures below, each the worst over the five
+Two runs of this revision's circuits give the figures below, each the worst over the five
 corners (tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40, ff_1v98_125) and, where a row says so, over
 its supply and temperature ends and mismatch samples:
 
@@ -37,7 +37,9 @@ its supply and temperature ends and mismatch samples:
 - **Schematic**: `signoff sim signoff/boota.toml ac swing settle noise stage booster startup cmloop offset
   --schematic`, the leaves' netlists in place of the layout.
 
-None comes from the model, which is not built yet.
+The model row compares the real-number model with the transistors at each corner; the model's own figures
+are in the [datasheet](doc/datasheet.rst), which also gives every row at every corner with its run and its
+view.
 
 | Row | Limit | Extracted | Schematic | Where (extracted) |
 |---|---|---|---|---|
@@ -59,18 +61,33 @@ None comes from the model, which is not built yet.
 | offset_sigma (stretch) | at most 2 mV | 0.97 mV | 1.18 mV | tt_1v80_27, 30 samples |
 | gain_cold_stretch (stretch) | at least 95 dB | 100.1 dB | 100.1 dB | ss_1v62_m40 |
 | core_dc_gain (boota_core.toml) | at least 85 dB | 95.1 dB | | ff_1v98_125, the core bench alone |
-| model_agreement, sequencer_bench, sequencer_reset, flow_* | | not built yet (pending) | | |
+| model_agreement | at most 15% | 0.49% | not run | ss_1v62_m40, the model against the extracted core |
+| model_settling (the project's row) | at most 180 ns | 94.9 ns | not run | ss_1v62_m40, the model |
+| sequencer_bench | 0 failures | 0 | | Icarus, RTL with the model |
+| sequencer_reset | 0 unknown outputs | 0 | | Icarus, RTL and gate-level netlist |
+| flow_violations | 0 | 0 | | the routed sequencer |
+| flow_setup_slack | at least 0 ns | 17.6 ns | | slow corner, 40 MHz, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.18 ns | | fast corner |
 
 The mismatch samples of the layout are other draws than the schematic's, since each extracted finger draws
 its own mismatch, so those two columns differ by more than the wiring. signoff/boota_core.toml holds the
 drawn core to zero DRC errors (met), an LVS match (85 devices and 27 ports match) and its planted layout
 fault (caught by LVS).
 
-That CI run took 12 minutes 0 seconds of wall time and 89.0 minutes of user CPU time on 8 cores (the run
-before it, on the same benches and figures, 12 minutes 40 seconds and 93.8 minutes). Run alone
-on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle run 134 s (the earlier CI run's own
-decks of benches ac and settle at that corner, rerun one at a time with `ngspice -b` under signoff's .spiceinit). The schematic run took 5 minutes 45
-seconds of wall time and 43.8 minutes of CPU time.
+signoff/boota.toml also plants three faults, each caught: the bias start-up's kick node labelled vss
+(row startup), the bias resistor at the kit's narrowest width, which quarters the bias currents (row
+model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer (row
+sequencer_bench).
+
+That CI run took CI_WALL of wall time and CI_CPU minutes of user CPU time on 8 cores, of which the
+model bench at the five corners took 111 s to 187 s of CPU each and the three faults' reruns 7 minutes
+of wall time. Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
+run 134 s (an earlier CI run's own decks of benches ac and settle at that corner, rerun one at a time with
+`ngspice -b` under signoff's .spiceinit). The schematic column comes from a run of 5 minutes 45 seconds of
+wall time and 43.8 minutes of CPU time on the previous revision of the benches, before the servos, the
+stage capacitors and the stage switches moved into shared subcircuit files; that move left every figure
+unchanged at tt_1v80_27 (ac, swing, cmloop, booster, noise, offset, stage and the core bench, compared
+digit for digit) and at ss_1v62_m40 (margins and switches).
 
 ## Ports of boota
 
@@ -102,6 +119,11 @@ cells and SPICE.
     make mc                        # offset over 100 samples at typical, then the gain rows' samples at 1.62 V
     make layout                    # the drawn core: build/layout/boota_core.gds
     make extract                   # LVS and extraction of the core, then make sim's benches on it at CORNER
+    make model-check CORNER=ss_1v62_m40   # the model bench at one corner; writes model/params/CORNER.txt
+    make records                   # the model over the whole code range at every corner: doc/records.csv
+    make logic                     # the sequencer's testbench and reset test in Icarus
+    make flow                      # the sequencer through the stock OpenROAD flow (PERIOD=12.5 for 80 MHz)
+    make plots                     # the datasheet's plots in doc/plots, from signoff sim runs
     make test                      # the project's own tests, then signoff run on each configuration
 
 `make margins`, `make switches`, `make placement` and `make cmcheck` run the project's own decks in
@@ -126,8 +148,9 @@ schematics.
 
 ## Tools
 
-ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys with read_slang, Python 3 with
-pytest, GNU make, the SKY130 kit in $PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`,
+ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys with read_slang, Icarus Verilog 13,
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Python 3 with pytest and numpy (and matplotlib and
+ImageMagick for `make plots`), GNU make, the SKY130 kit in $PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`,
 the project's sign-off command. The last line of `signoff run` gives its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every unmet
 figure and every part of the specification not built yet.
@@ -139,8 +162,11 @@ figure and every part of the specification not built yet.
 | xschem | the leaf cells, drawn in xschem, with each size's reason and the typical operating point |
 | spice | boota_core and boota, hand-written |
 | layout | the Magic Tcl script of each drawn block and of boota_core, and the drawing procedures that the two boosters' scripts share |
-| rtl, syn | the sequencer in SystemVerilog and its Yosys script |
-| bench | ngspice testbenches; bench/project.toml holds the decks that hold no row |
+| rtl, syn | the sequencer and the real-number model in SystemVerilog, the sequencer's Yosys script |
+| tb | Icarus testbenches of the sequencer and the model |
+| model | the model's fitted parameters, one file per corner, written by make model-check |
+| flow | the sequencer's stock OpenROAD flow: script, configuration and constraints |
+| bench | ngspice testbenches and their shared servo, capacitor and switch subcircuits; bench/model holds the model bench's own decks; bench/project.toml holds the decks that hold no row |
 | signoff | boota.toml, boota_core.toml, the locked limits and the pending list |
-| tools, tests | netlist converter, layout plot, measurement scripts and their tests; tests/faults holds the planted faults |
-| doc | design notes, the design review table and the layout picture |
+| tools, tests | netlist converter, model fit and records, logic and flow benches, plots, measurement scripts and their tests; tests/faults holds the planted faults |
+| doc | the datasheet with its plots, the model's records, design notes, the design review table and the layout picture |
