@@ -77,7 +77,7 @@ def test_waveform_time_must_increase(tmp_path):
     rows = [" time vod"] + [f" {index * 1e-9:.6e} {0.01 * index:.6e}" for index in range(30)]
     rows[12], rows[13] = rows[13], rows[12]
     path.write_text("\n".join(rows) + "\n")
-    with pytest.raises(plots.PlotError, match="time is not increasing"):
+    with pytest.raises(plots.PlotError, match="scale column is not increasing"):
         plots.read_columns(path, ("time", "vod"), 20)
 
 

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
 import settle  # noqa: E402
 from check_log import LogError, check  # noqa: E402
 
@@ -35,33 +36,16 @@ class PlotError(Exception):
 # readers
 
 def read_columns(path, names, least_rows, increasing=True):
-    """Columns of a wrdata file with wr_vecnames set, by name."""
+    """Columns of a wrdata file with wr_vecnames set, the scale first, by name."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    header = [word.lower() for word in lines[0]]
-    if header != list(names):
-        raise PlotError(f"{path} has the columns '{' '.join(header)}', expected '{' '.join(names)}'")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise PlotError(f"{path} line {number} has {len(words)} fields, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PlotError(f"{path} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path} line {number} is not finite")
-        rows.append(values)
-    if len(rows) < least_rows:
-        raise PlotError(f"{path} holds {len(rows)} points, fewer than {least_rows}")
-    table = np.array(rows)
-    if increasing and np.any(np.diff(table[:, 0]) <= 0):
-        raise PlotError(f"{path}: {names[0]} is not increasing")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    try:
+        table = model_fit.read_columns(path.read_text(errors="replace"), names[1:], str(path), least_rows, increasing)
+    except model_fit.FitError as error:
+        raise PlotError(str(error)) from None
+    table[names[0]] = table.pop("scale")
+    return {name: np.array(table[name]) for name in names}
 
 
 def read_ac(path):

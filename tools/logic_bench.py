@@ -28,12 +28,10 @@ class LogError(Exception):
     pass
 
 
-def parse_bench_log(text):
-    """Failed checks and figures of the self-checking testbench's output; an $error of the model counts as a failure."""
-    failed = []
+def scan(text, final, summary_pattern, kinds, what):
+    """Lines of a testbench's output sorted by kind, and its one summary; every line must be known."""
+    found = {kind: [] for kind in kinds}
     summary = None
-    errors = []
-    residues = 0
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -41,26 +39,34 @@ def parse_bench_log(text):
             continue
         if ended:
             raise LogError(f"line {number} after the final line: {line}")
-        if line == "END boota_sequencer_tb":
+        if line == final:
             ended = True
-        elif FAIL_LINE.match(line):
-            failed.append(line)
-        elif ERROR_LINE.match(line):
-            errors.append(line)
-        elif ERROR_PLACE.match(line) and errors:
             continue
-        elif RESIDUE_LINE.match(line):
-            residues += 1
-        elif match := BENCH_SUMMARY.match(line):
+        match = summary_pattern.match(line)
+        if match:
             if summary is not None:
                 raise LogError(f"line {number}: a second summary")
             summary = match
-        else:
+            continue
+        kind = next((kind for kind, pattern in kinds.items() if pattern.match(line)), None)
+        if kind is None:
             raise LogError(f"line {number} unparsed: {line}")
+        found[kind].append(line)
     if not ended:
-        raise LogError("the testbench did not reach its final line")
+        raise LogError(f"the {what} did not reach its final line")
     if summary is None:
-        raise LogError("the testbench printed no summary")
+        raise LogError(f"the {what} printed no summary")
+    return found, summary
+
+
+def parse_bench_log(text):
+    """Failed checks and figures of the self-checking testbench's output; an $error of the model counts as a failure."""
+    found, summary = scan(text, "END boota_sequencer_tb", BENCH_SUMMARY,
+                          {"failed": FAIL_LINE, "error": ERROR_LINE, "place": ERROR_PLACE, "residue": RESIDUE_LINE},
+                          "testbench")
+    if found["place"] and not found["error"]:
+        raise LogError(f"unparsed: {found['place'][0]}")
+    failed, errors, residues = found["failed"], found["error"], len(found["residue"])
     failures = int(summary["failures"])
     if failures != len(failed):
         raise LogError(f"the summary counts {failures} failures, the log lists {len(failed)}")
@@ -74,29 +80,9 @@ def parse_bench_log(text):
 
 def parse_reset_log(text):
     """Unknown outputs found by the reset test."""
-    unknown = []
-    summary = None
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line:
-            continue
-        if ended:
-            raise LogError(f"line {number} after the final line: {line}")
-        if line == "END boota_sequencer_reset_tb":
-            ended = True
-        elif UNKNOWN_LINE.match(line):
-            unknown.append(line)
-        elif match := RESET_SUMMARY.match(line):
-            if summary is not None:
-                raise LogError(f"line {number}: a second summary")
-            summary = match
-        else:
-            raise LogError(f"line {number} unparsed: {line}")
-    if not ended:
-        raise LogError("the reset test did not reach its final line")
-    if summary is None:
-        raise LogError("the reset test printed no summary")
+    found, summary = scan(text, "END boota_sequencer_reset_tb", RESET_SUMMARY, {"unknown": UNKNOWN_LINE},
+                          "reset test")
+    unknown = found["unknown"]
     count = int(summary["unknown"])
     if count != len(unknown):
         raise LogError(f"the summary counts {count} unknown outputs, the log lists {len(unknown)}")

@@ -29,7 +29,7 @@ class FitError(Exception):
     pass
 
 
-def read_columns(text, columns, label, min_rows=10):
+def read_columns(text, columns, label, min_rows=10, increasing=True):
     """A wrdata table with one scale column and a header: the scale under 'scale', then each column."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
@@ -51,7 +51,7 @@ def read_columns(text, columns, label, min_rows=10):
     if len(rows) < min_rows:
         raise FitError(f"{label} holds {len(rows)} rows, fewer than {min_rows}")
     scale = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+    if increasing and any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise FitError(f"{label}: the scale column is not increasing")
     table = {"scale": scale}
     for index, name in enumerate(columns, 1):
