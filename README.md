@@ -79,7 +79,7 @@ signoff/boota.toml also plants three faults, each caught: the bias start-up's ki
 model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer (row
 sequencer_bench).
 
-That CI run took CI_WALL of wall time and CI_CPU minutes of user CPU time on 8 cores, of which the
+That CI run took 22 minutes 18 seconds of wall time and 121.3 minutes of user CPU time on 8 cores, of which the
 model bench at the five corners took 111 s to 187 s of CPU each and the three faults' reruns 7 minutes
 of wall time. Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
 run 134 s (an earlier CI run's own decks of benches ac and settle at that corner, rerun one at a time with
