@@ -24,6 +24,9 @@ clock.
 boota_core holds boota_amp, the four boosters and boota_cmfb. boota adds boota_bias and boota_sequencer,
 joins cmfb_out to cmfb_in, and joins each booster output to its cascode gate.
 
+The [datasheet](doc/datasheet.rst) is the IP's reference manual: operating conditions, ports, timing, the
+results at every corner, the real-number model and the plots.
+
 ## Results
 
 Two runs of this revision's circuits give the figures below, each the worst over the five
@@ -79,9 +82,9 @@ signoff/boota.toml also plants three faults, each caught: the bias start-up's ki
 model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer (row
 sequencer_bench).
 
-That CI run took 22 minutes 18 seconds of wall time and 121.3 minutes of user CPU time on 8 cores, of which the
-model bench at the five corners took 111 s to 187 s of CPU each and the three faults' reruns 7 minutes
-of wall time. Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
+That CI run took 20 minutes 3 seconds of wall time and 115.5 minutes of user CPU time on 8 cores, and its
+three faults' reruns 5.7 minutes of the wall time. The model bench costs 111 s to 187 s of CPU a corner
+(`make model-check` at each corner, timed alone). Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
 run 134 s (an earlier CI run's own decks of benches ac and settle at that corner, rerun one at a time with
 `ngspice -b` under signoff's .spiceinit). The schematic column comes from a run of 5 minutes 45 seconds of
 wall time and 43.8 minutes of CPU time on the previous revision of the benches, before the servos, the
