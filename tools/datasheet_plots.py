@@ -197,6 +197,16 @@ def save(fig, path):
     print(f"{path}: {path.stat().st_size // 1024} kB")
 
 
+def settle_error_axes(axes, xlabel, band_style):
+    """Log axes of the distance from the final value, with the 0.01% band."""
+    axes.axhline(settle.BAND, color="0.2", linestyle=band_style, linewidth=0.8, label="0.01% band (100 uV)")
+    axes.set_ylim(1e-6, 2)
+    axes.set_xlim(-5, 200)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("|vod - final value| (V)")
+    axes.legend(loc="upper right")
+
+
 def sim_note(command, bench, cases, view):
     return f"{command}, bench {bench} at {', '.join(cases)}. View: {view}."
 
@@ -254,12 +264,7 @@ def settling(args):
     for corner, step in zip(CORNERS, steps):
         axes.semilogy(step["since"] * 1e9, np.maximum(step["error"], 1e-7), linewidth=0.9,
                       label=f"{corner}: {step['size']:+.2f} V, {step['duration'] * 1e9:.1f} ns")
-    axes.axhline(settle.BAND, color="0.2", linestyle="--", linewidth=0.8, label="0.01% band (100 uV)")
-    axes.set_ylim(1e-6, 2)
-    axes.set_xlim(-5, 200)
-    axes.set_xlabel("time after the input step (ns)")
-    axes.set_ylabel("|vod - final value| (V)")
-    axes.legend(loc="upper right")
+    settle_error_axes(axes, "time after the input step (ns)", "--")
     save(fig, Path(args.out) / "settling.png")
 
 
@@ -268,20 +273,17 @@ def read_figure(path, name):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
-    match = re.search(rf"^{name}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
-    if not match:
-        raise PlotError(f"{path} prints no {name}")
     try:
-        return float(match.group(1))
-    except ValueError:
-        raise PlotError(f"{path}: {name} = {match.group(1)} is not a number") from None
+        return model_fit.echoed(path.read_text(errors="replace"), name, str(path))
+    except model_fit.FitError as error:
+        raise PlotError(str(error)) from None
 
 
 def feedback_factor(params_path):
     """cf over cf, cs and the summing node's own capacitance, from a model parameter file."""
     unit = read_figure(params_path, "c_unit_pf")
     summing = read_figure(params_path, "c_in_pf")
-    return unit / (3 * unit + summing)
+    return model_fit.CF_UNITS * unit / ((model_fit.CS_UNITS + model_fit.CF_UNITS) * unit + summing)
 
 
 def clocked_noise(curve, beta, ugb_hz):
@@ -370,12 +372,7 @@ def model_settling(args):
     wave.set_xlabel("time (us)")
     wave.set_ylabel("vod (V)")
     wave.legend(loc="upper left", ncol=2)
-    error.axhline(settle.BAND, color="0.2", linestyle=":", linewidth=0.8, label="0.01% band (100 uV)")
-    error.set_ylim(1e-6, 2)
-    error.set_xlim(-5, 200)
-    error.set_xlabel("time after the slower input step (ns)")
-    error.set_ylabel("|vod - final value| (V)")
-    error.legend(loc="upper right")
+    settle_error_axes(error, "time after the slower input step (ns)", ":")
     save(fig, Path(args.out) / "model_settling.png")
 
 

@@ -118,11 +118,7 @@ def run_model(folder, parameters):
     steps = source_steps(SETTLE_DECK.read_text())
     stimulus.write_text("".join(f"{when:.6f} {value:.9g}\n" for when, value in steps))
     build = folder / "model_settle.vvp"
-    sources = [ROOT / "tb" / "boota_model_settle_tb.sv", ROOT / "rtl" / "boota_model.sv", ROOT / "rtl" / "boota_sequencer.sv"]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(path) for path in sources],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed: {compile_run.stderr.strip()}")
+    model_fit.compile_model("boota_model_settle_tb.sv", build)
     output = folder / "model_settle.dat"
     run = subprocess.run(["vvp", "-n", str(build), f"+boota_model_params={parameters}", f"+stimulus={stimulus}",
                           f"+out={output}"],

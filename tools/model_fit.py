@@ -4,7 +4,10 @@
 import cmath
 import math
 import re
+import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CS_UNITS = 2
 CF_UNITS = 1
@@ -57,6 +60,15 @@ def read_columns(text, columns, label, min_rows=10, increasing=True):
     for index, name in enumerate(columns, 1):
         table[name] = [row[index] for row in rows]
     return table
+
+
+def compile_model(testbench, build):
+    """Compile a testbench of tb/ with the model and the sequencer in Icarus."""
+    sources = [ROOT / "tb" / testbench, ROOT / "rtl" / "boota_model.sv", ROOT / "rtl" / "boota_sequencer.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(path) for path in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FitError(f"iverilog failed: {result.stderr.strip()}")
 
 
 def echoed(text, name, label):

@@ -15,7 +15,7 @@ from pathlib import Path
 TOOLS = Path(__file__).resolve().parent
 ROOT = TOOLS.parent
 sys.path.insert(0, str(TOOLS))
-from model_fit import FitError, read_columns  # noqa: E402
+from model_fit import FitError, compile_model, read_columns  # noqa: E402
 
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ss_1v62_125", "ff_1v98_m40", "ff_1v98_125")
 LEVELS = 8192
@@ -92,11 +92,7 @@ def main():
         with tempfile.TemporaryDirectory() as work:
             folder = Path(work)
             build = folder / "records.vvp"
-            sources = [ROOT / "tb" / "boota_records_tb.sv", ROOT / "rtl" / "boota_model.sv", ROOT / "rtl" / "boota_sequencer.sv"]
-            compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(build)] + [str(path) for path in sources],
-                                         capture_output=True, text=True)
-            if compile_run.returncode != 0:
-                raise RecordError(f"iverilog failed: {compile_run.stderr.strip()}")
+            compile_model("boota_records_tb.sv", build)
             for corner in CORNERS:
                 parameters = Path(arguments.params) / f"{corner}.txt"
                 if not parameters.is_file():
@@ -106,7 +102,7 @@ def main():
                 results[corner] = (summary, rows)
                 print(f"{corner}: gain error {summary['gain_error_pct']:+.5f} %, offset {summary['offset_lsb']:+.3f} LSB, "
                       f"worst error {summary['worst_error_lsb']:+.3f} LSB, worst INL {summary['worst_inl_lsb']:+.4f} LSB")
-    except RecordError as error:
+    except (RecordError, FitError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     last = arguments.levels - 1
