@@ -902,8 +902,11 @@ cells, 4 clock-tree buffers, 8 port and repair buffers and 16 tap cells.
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project; the runs below were
-made the same way by hand on a copy before the entries were written.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. Before the entries were
+written, each slip was made by hand in a copy of the tree, rebuilt with ``make build layout``, and run with
+``signoff sim signoff/boota.toml startup --corner tt_1v80_27``, ``signoff sim signoff/boota.toml model
+--corner tt_1v80_27`` and ``--corner ss_1v62_m40,ss_1v62_125``, or ``signoff sim signoff/boota.toml logic``;
+those runs gave the figures below. The CI run then caught all three (signoff's faults check, 3 of 3).
 
 .. list-table::
    :header-rows: 1
