@@ -59,7 +59,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - serious
      - CMFB preset through the operating point, short transient decks, mismatch only where a row asks, a
        model bench of four short decks, circuit faults aimed at the start-up bench and the model bench.
-     - CI time measured and written in the README (20 min 3 s wall, 115.5 min CPU on 8 cores).
+     - CI time measured and written in the README (23 min 46 s wall, 136.0 min CPU on 8 cores).
    * - R8
      - Noise at 1 MHz exceeds 20 nV/rtHz with a 40 um2 pair.
      - serious
@@ -204,7 +204,7 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - The CI estimate left out the model bench and the fault reruns.
      - minor
      - The README gives the measured CI time of the run whose figures it shows, with the model bench at five
-       corners and the three circuit and logic faults' reruns in it (20 min 3 s wall, 115.5 min CPU on 8
+       corners and the three circuit and logic faults' reruns in it (23 min 46 s wall, 136.0 min CPU on 8
        cores), the model bench's cost alone (111 s to 187 s of CPU a corner), and
        one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU) timed alone.
      - README; the CI run of the drawn core.

@@ -82,8 +82,9 @@ signoff/boota.toml also plants three faults, each caught: the bias start-up's ki
 model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer (row
 sequencer_bench).
 
-That CI run took 20 minutes 3 seconds of wall time and 115.5 minutes of user CPU time on 8 cores, and its
-three faults' reruns 5.7 minutes of the wall time. The model bench costs 111 s to 187 s of CPU a corner
+That CI run took 23 minutes 46 seconds of wall time and 136.0 minutes of user CPU time on 8 cores, and its
+three faults' reruns 6.3 minutes of the wall time (the run before it, on the same figures, 20 minutes 3 seconds
+and 115.5 minutes). The model bench costs 111 s to 187 s of CPU a corner
 (`make model-check` at each corner, timed alone). Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
 run 134 s (an earlier CI run's own decks of benches ac and settle at that corner, rerun one at a time with
 `ngspice -b` under signoff's .spiceinit). The schematic column comes from a run of 5 minutes 45 seconds of
