@@ -17,9 +17,10 @@ SIM_BENCHES := ac swing settle noise
 # make sim VIEW=--schematic simulates the leaves' netlists in place of the extracted core
 VIEW ?=
 MC_SAMPLES ?= 100
+comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build layout layout-plot extract sim mc test unit margins switches cmcheck placement model-check records logic flow plots clean
+.PHONY: build layout layout-plot extract sim mc mc-gain test unit margins switches cmcheck placement model-check records logic flow plots clean
 
 LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
 
@@ -75,10 +76,35 @@ sim: build layout
 	@case "$(VIEW)" in ""|--schematic) ;; *) echo "unknown view '$(VIEW)'; empty or --schematic"; exit 2;; esac
 	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 $(VIEW) || exit 1; done
 
-# offset samples at typical, then the gain rows' own samples at the 1.62 V cases
+# offset samples at typical, then the gain rows at 3 sigma on the extracted core
 mc: build layout
 	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
-	signoff sim signoff/boota.toml ac swing --out build/signoff/mc_gain | tee build/mc_gain.txt
+	@$(MAKE) --no-print-directory mc-gain
+
+# 100 samples at each gain row's worst 1.62 V case and 30 at the other five; a case is a row corner with
+# the supply and temperature set, so it keeps that corner's passives
+MC_WORST ?= 100
+MC_OTHER ?= 30
+MC_JOBS ?= 6
+MC_RUN = signoff sim signoff/boota.toml $(1) --corner $(2) --at vdd=1.62 --at temp=$(3) --samples $(4) \
+	-j $(MC_JOBS) --out build/signoff/mc_$(1)_$(5) > build/mc_$(1)_$(5).log \
+	|| { tail -20 build/mc_$(1)_$(5).log; exit 1; }
+MC_SIGMA = $(PYTHON) tools/mc_sigma.py build/signoff/mc_$(1)_$(2) --row $(3) --bench $(1) --samples $(4)
+
+mc-gain: build layout
+	@mkdir -p build
+	$(call MC_RUN,swing,ff_1v98_125,125,$(MC_WORST),worst)
+	$(call MC_RUN,swing,ff_1v98_125,-40,$(MC_OTHER),ff_m40)
+	$(call MC_RUN,swing,tt_1v80_27$(comma)ss_1v62_m40,-40$(comma)125,$(MC_OTHER),other)
+	$(call MC_RUN,ac,ff_1v98_125,-40,$(MC_WORST),worst)
+	$(call MC_RUN,ac,ff_1v98_125,125,$(MC_OTHER),ff_125)
+	$(call MC_RUN,ac,tt_1v80_27$(comma)ss_1v62_m40,-40$(comma)125,$(MC_OTHER),other)
+	{ $(call MC_SIGMA,swing,worst,gain_swing_mismatch,$(MC_WORST)) && \
+	  $(call MC_SIGMA,swing,ff_m40,gain_swing_mismatch,$(MC_OTHER)) && \
+	  $(call MC_SIGMA,swing,other,gain_swing_mismatch,$(MC_OTHER)) && \
+	  $(call MC_SIGMA,ac,worst,dc_gain_mismatch,$(MC_WORST)) && \
+	  $(call MC_SIGMA,ac,ff_125,dc_gain_mismatch,$(MC_OTHER)) && \
+	  $(call MC_SIGMA,ac,other,dc_gain_mismatch,$(MC_OTHER)); } | tee build/mc_gain.txt
 
 # project decks and the project's own rows, at the six 1.62 V cases and at ss_1v62_m40
 CASES_1V62 := tt_1v62_m40,tt_1v62_125,ss_1v62_m40,ss_1v62_125,ff_1v62_m40,ff_1v62_125
