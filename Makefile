@@ -20,7 +20,7 @@ MC_SAMPLES ?= 100
 comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: build layout layout-plot extract sim mc mc-gain test unit margins switches cmcheck placement model-check records logic flow plots clean
+.PHONY: build layout layout-plot extract sim mc mc-gain test unit margins switches cmcheck placement pairs model-check records logic flow plots clean
 
 LEAVES := boota_amp boota_booster_n boota_booster_p boota_cmfb
 
@@ -118,6 +118,14 @@ switches: build
 cmcheck: build
 	signoff sim bench/project.toml cm_clocked --corner $(CASES_1V62) | tee build/cm_clocked.txt
 	signoff sim bench/project.toml reset_release --corner tt_1v62_m40 | tee build/reset_release.txt
+
+# input pair candidates for inputs tolerant of 3.3 V, against the product's pair
+pairs:
+	@mkdir -p build
+	signoff sim bench/project.toml pair_lv pair_native pair_thick --corner ss_1v62_m40,ff_1v62_125 --samples 30 \
+		--out build/signoff/pairs | tee build/pairs.txt
+	signoff sim bench/project.toml pair_lv pair_native pair_thick --corner ss_1v62_m40,ff_1v62_125 --samples 0 \
+		--at vicm=1.1,1.3 --out build/signoff/pairs_cm | tee -a build/pairs.txt
 
 # booster placement at the corners and the fast low-supply cases, start-up at its passive crossing
 placement: build

@@ -937,3 +937,98 @@ A bias resistor of twice the length (L 12.6 um) was tried first for the second f
 settling of 140.2 ns at tt_1v80_27 and 184.6 ns at ss_1v62_m40, caught only at that corner by 5 ns, so the
 narrower width, which cuts the current further, was kept. The transistors' own settling row also misses
 with that fault (191 ns to 195 ns at the ss corners), as a slower amplifier should.
+
+Input pair candidates for 3.3 V inputs
+--------------------------------------
+
+Inputs tolerant of 3.3 V need a thick-oxide input pair, and two kinds in the kit can serve: the native
+nfet_05v0_nvt (L of 0.9 um or more) and nfet_g5v0d10v5. Each was run as one side of the pair at 150/1 and
+100 uA, beside the product's nfet_01v8 150/1, with its drain held at the folding node's level (vdd minus
+0.26 V) and a twin device for matching (bench/pair_lv.sp, bench/pair_native.sp and bench/pair_thick.sp on
+bench/pair_probe.spice). The native device is two of 75/1 in parallel, since the kit bins it by width only
+up to 101 um. ``make pairs`` ran them at ss_1v62_m40 and ff_1v62_125, with 30 mismatch samples and at input
+common modes of 1.1 V, 1.2 V and 1.3 V. The gate capacitance is taken with source and drain at ac ground,
+the noise is the drain current noise (thermal and flicker) referred to the gate at 1 MHz, and Avt is the
+kit's threshold mismatch parameter for the device (models_global.spice of the kit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, case
+     - Vgs at 1.2 V (V)
+     - Tail at 1.1, 1.2, 1.3 V (V)
+     - Input CM for 0.2 V of tail (V)
+     - gm/Id (1/V)
+     - Noise at 1 MHz (nV/rtHz)
+     - Gate capacitance (fF)
+     - Avt (mV um)
+     - Vgs mismatch sigma, 30 samples (mV)
+   * - nfet_01v8, ss, 1.62 V, -40 C
+     - 0.775
+     - 0.34, 0.42, 0.51
+     - 0.98
+     - 21.9
+     - 5.0
+     - 1633
+     - 3.36
+     - 0.43
+   * - nfet_01v8, ff, 1.62 V, 125 C
+     - 0.671
+     - 0.45, 0.53, 0.61
+     - 0.87
+     - 15.9
+     - 6.8
+     - 1514
+     - 3.36
+     - 0.44
+   * - nfet_05v0_nvt, ss, 1.62 V, -40 C
+     - 0.407
+     - 0.71, 0.79, 0.88
+     - 0.61
+     - 27.7
+     - 3.1
+     - 359
+     - 6.0
+     - 0.71
+   * - nfet_05v0_nvt, ff, 1.62 V, 125 C
+     - 0.237
+     - 0.88, 0.96, 1.05
+     - 0.44
+     - 17.1
+     - 4.9
+     - 434
+     - 6.0
+     - 0.72
+   * - nfet_g5v0d10v5, ss, 1.62 V, -40 C
+     - 1.042
+     - 0.08, 0.16, 0.23
+     - 1.24
+     - 18.9
+     - 4.6
+     - 750
+     - 8.2
+     - 0.83
+   * - nfet_g5v0d10v5, ff, 1.62 V, 125 C
+     - 0.864
+     - 0.26, 0.34, 0.41
+     - 1.06
+     - 11.9
+     - 6.6
+     - 742
+     - 8.2
+     - 0.85
+
+The thick nfet_g5v0d10v5 pair needs an input common mode of 1.24 V for 0.2 V of tail at ss, 1.62 V,
+-40 C, so it cannot hold the specification's input range from 1.1 V, where its tail keeps 85 mV. It would
+also lose a quarter of the pair's gm hot (gm/Id of 11.9 against 15.9) and double the pair's matching
+sigma.
+
+The native pair is recommended. Its Vgs of 0.24 V to 0.41 V leaves the tail 0.7 V or more over the whole
+input range, its gm/Id is higher than the thin pair's at both ends, its noise is lower, and its gate
+capacitance is about a quarter, which also raises the stage's feedback factor. Its cost is matching: the
+Vgs mismatch sigma is 0.71 mV against 0.43 mV, which by root-sum-square moves the amplifier's offset sigma
+from 1.15 mV (100 samples at tt_1v80_27) to about 1.3 mV, inside the 2 mV stretch row. Two points must be
+checked before it enters the product. Hot, at 1.3 V of input common mode, its drain-source voltage shrinks
+to 0.31 V against the folding node, and its low threshold leaves the tail device more of the common-mode
+range, so the tail needs a stress and room check with vdd at 0 V and the input at 3.63 V. The figures are
+of the device alone; no amplifier was built with either candidate, and the product is unchanged.

@@ -1,0 +1,11 @@
+input pair of the product, nfet_01v8 150/1, for comparison with the 3.3 V tolerant candidates
+.param avt={1000*sw_mm_vth0_sky130_fd_pr__nfet_01v8}
+.param area=150
+
+.subckt candidate d g s b
+xm d g s b sky130_fd_pr__nfet_01v8 L=1 W=150 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+.ends candidate
+
+.include pair_probe.spice
+.end
