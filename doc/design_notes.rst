@@ -1027,8 +1027,8 @@ The native pair is recommended. Its Vgs of 0.24 V to 0.41 V leaves the tail 0.7 
 input range, its gm/Id is higher than the thin pair's at both ends, its noise is lower, and its gate
 capacitance is about a quarter, which also raises the stage's feedback factor. Its cost is matching: the
 Vgs mismatch sigma is 0.71 mV against 0.43 mV, which by root-sum-square moves the amplifier's offset sigma
-from 1.15 mV (100 samples at tt_1v80_27) to about 1.3 mV, inside the 2 mV stretch row. Two points must be
-checked before it enters the product. Hot, at 1.3 V of input common mode, its drain-source voltage shrinks
-to 0.31 V against the folding node, and its low threshold leaves the tail device more of the common-mode
-range, so the tail needs a stress and room check with vdd at 0 V and the input at 3.63 V. The figures are
-of the device alone; no amplifier was built with either candidate, and the product is unchanged.
+from 1.15 mV (100 samples at tt_1v80_27) to about 1.3 mV, inside the 2 mV stretch row. Hot, at 1.3 V of
+input common mode, its drain-source voltage against the folding node shrinks to 0.31 V, which an amplifier
+built with it must hold above its vdsat. The figures are of the device alone. No amplifier was built with
+either candidate, no stress run with vdd at 0 V and an input at 3.63 V was made, and the product is
+unchanged.
