@@ -82,13 +82,14 @@ mc: build layout
 	@$(MAKE) --no-print-directory mc-gain
 
 # 100 samples at each gain row's worst 1.62 V case and 30 at the other five; a case is a row corner with
-# the supply and temperature set, so it keeps that corner's passives
+# the supply and temperature set, so it keeps that corner's passives. signoff sim exits non-zero when a
+# sample misses the row, so the runs go on, and mc_sigma fails unless every sample of every case is there.
 MC_WORST ?= 100
 MC_OTHER ?= 30
 MC_JOBS ?= 6
 MC_RUN = signoff sim signoff/boota.toml $(1) --corner $(2) --at vdd=1.62 --at temp=$(3) --samples $(4) \
 	-j $(MC_JOBS) --out build/signoff/mc_$(1)_$(5) > build/mc_$(1)_$(5).log \
-	|| { tail -20 build/mc_$(1)_$(5).log; exit 1; }
+	|| echo "signoff sim $(1) at $(2) $(3) C exited non-zero: a sample missed its row or a run failed"
 MC_SIGMA = $(PYTHON) tools/mc_sigma.py build/signoff/mc_$(1)_$(2) --row $(3) --bench $(1) --samples $(4)
 
 mc-gain: build layout
