@@ -66,15 +66,36 @@ build/layout/boota_booster_n.gds build/layout/boota_booster_p.gds: layout/booste
 layout-plot: build/layout/boota_core.gds
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/boota_core_layout.png --width 700 --height 600
 
+# a wrong corner or view stops these targets before anything is built
+ifneq ($(filter sim extract model-check,$(MAKECMDGOALS)),)
+ifneq ($(words $(CORNER)) $(filter $(CORNER),$(CORNERS)),1 $(CORNER))
+$(error unknown corner '$(CORNER)'; corners: $(CORNERS))
+endif
+ifneq ($(filter-out x x--schematic,x$(strip $(VIEW))),)
+$(error unknown view '$(VIEW)'; empty or --schematic)
+endif
+endif
+
 # lvs and extraction of the core, then make sim's benches on the extracted netlist at one corner
+EXTRACT_OUT := build/signoff/extract
+
 extract: build layout
-	signoff extract signoff/boota_core.toml boota_core
+	signoff extract signoff/boota_core.toml boota_core --out $(EXTRACT_OUT)
+	@report=$(EXTRACT_OUT)/cells/boota_core/netgen.out; \
+	verdict=$$(grep -m1 '^Final result:' $$report) || { echo "no LVS verdict in $$report"; exit 1; }; \
+	echo "LVS of boota_core, netgen: $${verdict#Final result: } ($$report)"
 	@$(MAKE) --no-print-directory sim CORNER=$(CORNER)
 
+# each corner and view keeps its own folder, with the printed figures in summary.txt beside signoff's spec/
+SIM_JOBS ?= 2
+SIM_OUT = build/signoff/sim_$(CORNER)$(if $(VIEW),_schematic)
+
 sim: build layout
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	@case "$(VIEW)" in ""|--schematic) ;; *) echo "unknown view '$(VIEW)'; empty or --schematic"; exit 2;; esac
-	@for bench in $(SIM_BENCHES); do signoff sim signoff/boota.toml $$bench --corner $(CORNER) --samples 0 $(VIEW) || exit 1; done
+	@mkdir -p $(dir $(SIM_OUT))
+	signoff sim signoff/boota.toml $(SIM_BENCHES) --corner $(CORNER) --samples 0 $(VIEW) -j $(SIM_JOBS) \
+		--out $(SIM_OUT) | tee $(SIM_OUT).txt
+	@mv $(SIM_OUT).txt $(SIM_OUT)/summary.txt
+	@echo "$(SIM_OUT): summary.txt, spec/table.md and spec/values.csv"
 
 # offset samples at typical, then the gain rows at 3 sigma on the extracted core
 mc: build layout
@@ -125,7 +146,6 @@ placement: build
 
 # the model bench at one corner; its fitted parameters become model/params/$(CORNER).txt
 model-check: build layout
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	signoff sim signoff/boota.toml model --corner $(CORNER) --samples 0 --out build/signoff/model_check_$(CORNER) | tee build/model_check_$(CORNER).txt
 	@fitted=build/signoff/model_check_$(CORNER)/spec/model/$(CORNER)/boota_model_$(CORNER).txt; \
 	test -s $$fitted || { echo "the model bench wrote no $$fitted"; exit 1; }; \
