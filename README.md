@@ -112,29 +112,94 @@ periods (12.8 us at 40 MHz) after every release of rst_n and every restart of th
 power-up. After release the first period leaves the common-mode error as it was, and each later one
 removes a fifth of it, so the largest error, about 0.8 V, falls under 1 mV after 31 periods.
 
+## Installation
+
+The project runs on Linux with the tools below on PATH. The versions are those of the machine on which this
+revision was built and timed.
+
+| Tool | Version | Used by |
+|---|---|---|
+| ngspice | 45, with KLU | every bench, through signoff |
+| xschem | 3.4.7 | the leaf netlists (make build), the schematic plots |
+| Magic | 8.3.629 | make layout, and extraction in signoff |
+| Netgen | 1.5.321 | LVS in signoff |
+| KLayout | 0.30.8, with its Python module 0.30.12 in $PYTHON_EXE | make layout-plot and its tests |
+| Yosys, with read_slang built in | 0.69 | the sequencer's synthesis |
+| Icarus Verilog | 13.0 | the sequencer's testbenches and the model |
+| OpenROAD | 26Q2 | make flow, with the OpenROAD flow scripts in $FLOW_HOME |
+| GNU make | 4.4.1 | every target |
+| Python | 3.11.7, with pytest 9.2.0, NumPy 2.4.6 and Matplotlib 3.11.2 | the tools and the tests |
+| ImageMagick | 7.1.1 | make plots only |
+| SKY130 kit | open_pdks 1.0.493 (sky130_fd_pr and sky130_fd_sc_hd) | every target |
+| signoff | 1.6c | sign-off |
+
+| Variable | Default | Meaning |
+|---|---|---|
+| PDK_ROOT | /opt/pdk | the folder that holds sky130A |
+| FLOW_HOME | none, must be set | the flow folder of the OpenROAD flow scripts, the one with their Makefile |
+| PYTHON_EXE | /opt/eda/bin/python3 | a Python that imports klayout.db and klayout.lay |
+| PYTHON | python3 | the Python of the tools and the tests, in make only |
+
+signoff is the sign-off command that the project is judged by (`signoff help` explains it). It is installed
+with the machine and is never edited. The last line of `signoff run` gives its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every
+unmet figure and every part of the specification not built yet.
+
+The Python packages go into the python3 that is first on PATH, for example a venv of its own:
+
+    python3 -m venv ~/boota-venv && . ~/boota-venv/bin/activate
+    python3 -m pip install pytest==9.2.0 numpy==2.4.6 matplotlib==3.11.2
+    make test
+
+`bash .ci/run` is the CI's script. It installs with apt only what is missing of make, python3 and
+python3-venv. It stops with the missing name where a tool of the table other than ImageMagick, the kit,
+$FLOW_HOME or KLayout's module in $PYTHON_EXE is absent, because those come with the machine. It then makes
+a venv in build/venv with the three Python packages above, so that a package left on the machine cannot
+hide a missing install line. It creates $HOME/.xschem, which xschem needs, and runs `make test`.
+It passes with an empty HOME and no standard input.
+
 ## Use
 
 Every target builds what it needs first: the leaf netlists from the xschem schematics, boota_core's
 schematic from its leaves and spice/boota_core.spice, and the sequencer through Yosys to sky130_fd_sc_hd
-cells and SPICE.
+cells and SPICE. CORNER is one of tt_1v80_27 (the default), ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and
+ff_1v98_125. make sim, make extract and make model-check stop before building anything when CORNER is not
+one of them or VIEW is not empty or `--schematic`.
 
-    make sim CORNER=ss_1v62_m40    # ac, swing, settle and noise on the extracted core at one corner, no mismatch
-                                   # (default tt_1v80_27; VIEW=--schematic runs the leaves' netlists instead)
-    make mc                        # offset over 100 samples at typical, then the gain rows' samples at 1.62 V
-    make layout                    # the drawn core: build/layout/boota_core.gds
-    make extract                   # LVS and extraction of the core, then make sim's benches on it at CORNER
-    make model-check CORNER=ss_1v62_m40   # the model bench at one corner; writes model/params/CORNER.txt
-    make records                   # the model over the whole code range at every corner: doc/records.csv
-    make logic                     # the sequencer's testbench and reset test in Icarus
-    make flow                      # the sequencer through the stock OpenROAD flow (PERIOD=12.5 for 80 MHz)
-    make plots                     # the datasheet's plots in doc/plots, from signoff sim runs
-    make test                      # the project's own tests, then signoff run on each configuration
+make sim and make extract run signoff on SIM_JOBS cores (default 2). The CPU time is the user and system
+time of the make command, measured on this revision at those 2 cores with every prerequisite already built. The figures of make sim, make extract and make model-check come from the
+extracted core, with boota_bias and boota_sequencer as netlists.
 
-`make margins`, `make switches`, `make placement` and `make cmcheck` run the project's own decks in
-bench/project.toml, which hold no row of the specification: headroom against the architecture's goals at
-the six 1.62 V cases, switch on-resistance at ss_1v62_m40, the booster placement and the start-up crossing,
-and the clocked common-mode runs. Their results are in doc/design_notes.rst. `make layout-plot` renders the
-drawn core to doc/boota_core_layout.png with KLayout's Python ($PYTHON_EXE).
+| Command | What it does | CPU time |
+|---|---|---|
+| `make build` | the leaf netlists, boota_core's schematic and the sequencer's netlist | 1.6 s from a clean tree |
+| `make layout` | the drawn core, build/layout/boota_core.gds | 3.9 s |
+| `make sim CORNER=ss_1v62_m40` | ac, swing, settle and noise at one corner without mismatch, on the extracted core (`VIEW=--schematic` runs the leaves' netlists instead), kept in build/signoff/sim_CORNER (sim_CORNER_schematic for the schematic) with the printed figures in summary.txt and signoff's spec/table.md and spec/values.csv | 201 s at tt_1v80_27, 236 s at ss_1v62_m40 |
+| `make extract` | LVS and extraction of the core with netgen's verdict printed, then make sim at CORNER | 206 s at tt_1v80_27, of which 4.6 s is the extraction |
+| `make mc` | offset over 100 samples at tt_1v80_27, then make mc-gain | not measured yet |
+| `make mc-gain` | the two gain rows at 3 sigma of mismatch, about 500 ngspice runs | not measured yet |
+| `make model-check CORNER=ss_1v62_m40` | the model bench at one corner, writing model/params/CORNER.txt | 139 s at tt_1v80_27 (its signoff command alone); 111 s to 187 s over the corners |
+| `make records` | the model over the whole code range at every corner, doc/records.csv | 21 s |
+| `make logic` | the sequencer's testbench and reset test in Icarus | 0.9 s |
+| `make flow` | the sequencer through the stock OpenROAD flow (`PERIOD=12.5` for 80 MHz) | 64 s |
+| `make plots` | the datasheet's plots in doc/plots, from signoff sim runs | not timed |
+| `make layout-plot` | the drawn core rendered to doc/boota_core_layout.png with KLayout's Python ($PYTHON_EXE) | 0.3 s |
+| `make margins`, `make switches`, `make placement`, `make cmcheck` | the project's own decks in bench/project.toml | not timed |
+| `make unit` | the project's pytest tests | 6.1 s |
+| `make test` | make unit, then `signoff run` on each configuration | 136 min on 8 cores (23 min 46 s of wall time), from the CI run under Results |
+
+Every row of make sim, and of `signoff run signoff/boota.toml`, reads "met on the schematic" although the
+core in those runs is the extracted netlist, because boota_bias and boota_sequencer have no layout and
+signoff labels each row by the least-drawn cell that it simulates.
+
+`make mc-gain` runs the gain rows dc_gain_mismatch and gain_swing_mismatch at 3 sigma: 100 samples at each
+row's worst 1.62 V case and 30 at each of the other five. tools/mc_sigma.py prints the mean, sigma and mean
+minus three sigma of each case to build/mc_gain.txt.
+
+The decks of bench/project.toml hold no row of the specification. They give the headroom against the
+architecture's goals at the six 1.62 V cases (margins), the switch on-resistance at ss_1v62_m40 (switches),
+the booster placement and the start-up crossing (placement), and the clocked common-mode runs (cmcheck).
+Their results are in doc/design_notes.rst.
 
 ## The drawn core
 
@@ -149,15 +214,6 @@ is made by `make layout-plot` from the layout that `make layout` writes. signoff
 core's DRC, LVS and the row core_dc_gain on the extracted core alone, and signoff/boota.toml lists the core
 with its layout, so every row there simulates the extracted core with the bias and the sequencer as
 schematics.
-
-## Tools
-
-ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, Yosys with read_slang, Icarus Verilog 13,
-OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Python 3 with pytest and numpy (and matplotlib and
-ImageMagick for `make plots`), GNU make, the SKY130 kit in $PDK_ROOT/sky130A (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`,
-the project's sign-off command. The last line of `signoff run` gives its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every unmet
-figure and every part of the specification not built yet.
 
 ## Layout of the repository
 
