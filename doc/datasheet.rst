@@ -100,6 +100,99 @@ Ports
      - output
      - amplification phase and its complement, for the stage's bottom-plate switches
 
+Ports of boota_core
+-------------------
+
+boota_core is the drawn cell. Its pins are placed as the table gives, in the cell's own coordinates with
+the origin at the lower-left corner (``make layout`` lists them in build/layout/boota_core.log). The first
+number of a pair is for the first port named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Pin (layer, centre in um)
+     - Description
+   * - vdd, vss
+     - supply
+     - metal2 (1.0, 115.3); metal1 (3.5, 0.3)
+     - 1.62 V to 1.98 V
+   * - inp, inn
+     - input
+     - metal3 (65.5, 0.3); (69.5, 0.3)
+     - amplifier inputs
+   * - outp, outn
+     - output
+     - metal3 (98.9, 0.3); (36.1, 0.3)
+     - differential output
+   * - vcm
+     - input
+     - metal3 (9.3, 115.3)
+     - output common-mode reference
+   * - ph1, ph1_b, ph2, ph2_b
+     - input
+     - metal3 (69.0, 115.3); (68.0, 115.3); (67.0, 115.3); (66.0, 115.3)
+     - the CMFB's switch phases, from boota_sequencer
+   * - vbn, vbp, vcn, vcp
+     - input
+     - metal3 (54.0, 0.3); (6.12, 0.3); (7.12, 0.3); (8.12, 0.3)
+     - bias voltages, from boota_bias
+   * - vrefn, vrefp
+     - input
+     - metal3 (32.8, 0.3); (35.0, 0.3)
+     - the boosters' input levels from the replica stacks, from boota_bias
+   * - cmfb_out
+     - output
+     - metal4 (67.5, 0.3)
+     - the CMFB's output
+   * - cmfb_in
+     - input
+     - metal3 (81.0, 0.3)
+     - gates of the amplifier's steered sinks
+   * - bn_outp, bn_outn
+     - output
+     - metal3 (104.2, 20.6); (30.8, 20.6)
+     - outputs of the N boosters
+   * - bn_gatep, bn_gaten
+     - input
+     - metal3 (103.3, 20.6); (31.7, 20.6)
+     - gates of the NMOS cascodes
+   * - bp_outp, bp_outn
+     - output
+     - metal3 (103.2, 70.98); (31.8, 70.98)
+     - outputs of the P boosters
+   * - bp_gatep, bp_gaten
+     - input
+     - metal3 (102.2, 70.98); (32.8, 70.98)
+     - gates of the PMOS cascodes
+
+boota (spice/boota.spice) connects boota_bias and boota_sequencer to the pins of the same names and makes
+five joins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net of boota
+     - Pins of boota_core joined
+   * - cmfb
+     - cmfb_out, cmfb_in
+   * - bnp
+     - bn_outp, bn_gatep
+   * - bnn
+     - bn_outn, bn_gaten
+   * - bpp
+     - bp_outp, bp_gatep
+   * - bpn
+     - bp_outn, bp_gaten
+
+The drawn boota_core has these ten pins as separate pins, and its CMFB loop and four booster loops stay
+open in metal until boota is drawn with them joined. An integrator who places the GDS of boota_core must
+join each pair, since the cascode gates and the steered sinks' gates otherwise float. Each booster output
+ends on metal3 about 1 um from the end of the gate line that it drives. LVS of the drawn core compares it
+with spice/boota_core.spice, which is split the same way, so it cannot find a pair left open. Every figure
+in this datasheet is simulated with the joins of spice/boota.spice made in the netlist.
+
 Timing
 ------
 
