@@ -99,7 +99,7 @@ sim: build layout
 
 # offset samples at typical, then the gain rows at 3 sigma on the extracted core
 mc: build layout
-	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) | tee build/mc_offset.txt
+	signoff sim signoff/boota.toml offset --corner tt_1v80_27 --samples $(MC_SAMPLES) -j $(MC_JOBS) | tee build/mc_offset.txt
 	@$(MAKE) --no-print-directory mc-gain
 
 # 100 samples at each gain row's worst 1.62 V case and 30 at the other five; a case is a row corner with
