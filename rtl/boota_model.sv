@@ -6,7 +6,9 @@ module boota_model #(
   parameter real   CS_UNITS = 2.0,
   parameter real   CF_UNITS = 1.0,
   // vin drives the cs bottom plates through this resistance per side, or directly at 0
-  parameter real   SOURCE_KOHM = 0.0
+  parameter real   SOURCE_KOHM = 0.0,
+  // input-referred offset, set by the user (or +boota_model_offset_mv=MV); the parameter file gives its sigma
+  parameter real   OFFSET_MV = 0.0
 ) (
   input  logic ph1,
   input  logic ph2,
@@ -16,10 +18,14 @@ module boota_model #(
 
   localparam real TWO_PI = 6.283185307179586;
   localparam int  SWING_POINTS = 7;
+  localparam int  SCALARS = 10;
 
-  // fitted parameters, in the units of the parameter file
+  // the parameter file's values, in its units
   real dc_gain_db, gm_ms, c_out_pf, doublet_zero_mhz, doublet_pole_mhz, second_pole_mhz;
-  real slew_v_per_us, offset_mv, c_unit_pf, c_in_pf;
+  real slew_v_per_us, offset_sigma_mv, c_unit_pf, c_in_pf;
+  real offset_mv;
+  string scalar_name [0:SCALARS - 1] = '{"dc_gain_db", "gm_ms", "c_out_pf", "doublet_zero_mhz", "doublet_pole_mhz",
+                                         "second_pole_mhz", "slew_v_per_us", "offset_sigma_mv", "c_unit_pf", "c_in_pf"};
   real swing_level [0:SWING_POINTS - 1];
   real inv_gain [0:SWING_POINTS - 1];
   real held_at [0:SWING_POINTS - 1];
@@ -48,55 +54,74 @@ module boota_model #(
     return value < 0.0 ? -value : value;
   endfunction
 
-  // parameter file
+  // parameter file: one "name = number" a line, where any text after the number makes the line unreadable
   task read_parameters;
-    int fd, code, seen, index;
-    string path, line, name;
+    int fd, seen, index, number, slot;
+    string path, line, name, rest, offset_text;
     real value;
+    real scalar [0:SCALARS - 1];
+    bit given [0:SCALARS + 2 * SWING_POINTS - 1];
     path = PARAMS;
     void'($value$plusargs("boota_model_params=%s", path));
     if (path == "") $fatal(1, "boota_model: no parameter file (PARAMS or +boota_model_params=FILE)");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "boota_model: cannot open %s", path);
     seen = 0;
+    number = 0;
+    for (int i = 0; i < SCALARS + 2 * SWING_POINTS; i++) given[i] = 1'b0;
     while ($fgets(line, fd)) begin
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      if ($sscanf(line, "level_%d = %f", index, value) == 2 && index >= 0 && index < SWING_POINTS) begin
+      number++;
+      if (line.len() > 0 && line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+      if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") continue;
+      rest = "";
+      if ($sscanf(line, "level_%d = %f %s", index, value, rest) == 2 && index >= 0 && index < SWING_POINTS) begin
+        slot = index;
         swing_level[index] = value;
-        seen++;
-        continue;
-      end
-      if ($sscanf(line, "inv_gain_%d = %f", index, value) == 2 && index >= 0 && index < SWING_POINTS) begin
+      end else if ($sscanf(line, "inv_gain_%d = %f %s", index, value, rest) == 2 && index >= 0 && index < SWING_POINTS) begin
+        slot = SWING_POINTS + index;
         inv_gain[index] = value;
-        seen++;
-        continue;
+      end else begin
+        rest = "";
+        if ($sscanf(line, "%s = %f %s", name, value, rest) != 2)
+          $fatal(1, "boota_model: %s line %0d: unreadable line '%s'", path, number, line);
+        slot = -1;
+        for (int i = 0; i < SCALARS; i++)
+          if (name == scalar_name[i]) slot = 2 * SWING_POINTS + i;
+        if (slot < 0) $fatal(1, "boota_model: %s line %0d: unknown parameter %s", path, number, name);
+        scalar[slot - 2 * SWING_POINTS] = value;
       end
-      code = $sscanf(line, "%s = %f", name, value);
-      if (code != 2) $fatal(1, "boota_model: %s: unreadable line '%s'", path, line);
-      if (name == "dc_gain_db") dc_gain_db = value;
-      else if (name == "gm_ms") gm_ms = value;
-      else if (name == "c_out_pf") c_out_pf = value;
-      else if (name == "doublet_zero_mhz") doublet_zero_mhz = value;
-      else if (name == "doublet_pole_mhz") doublet_pole_mhz = value;
-      else if (name == "second_pole_mhz") second_pole_mhz = value;
-      else if (name == "slew_v_per_us") slew_v_per_us = value;
-      else if (name == "offset_mv") offset_mv = value;
-      else if (name == "c_unit_pf") c_unit_pf = value;
-      else if (name == "c_in_pf") c_in_pf = value;
-      else continue;
+      if (given[slot]) $fatal(1, "boota_model: %s line %0d: a parameter given twice", path, number);
+      given[slot] = 1'b1;
       seen++;
     end
     $fclose(fd);
-    if (seen != 10 + 2 * SWING_POINTS)
-      $fatal(1, "boota_model: %s holds %0d of the %0d parameters", path, seen, 10 + 2 * SWING_POINTS);
+    if (seen != SCALARS + 2 * SWING_POINTS)
+      $fatal(1, "boota_model: %s holds %0d of the %0d parameters", path, seen, SCALARS + 2 * SWING_POINTS);
+    dc_gain_db = scalar[0];
+    gm_ms = scalar[1];
+    c_out_pf = scalar[2];
+    doublet_zero_mhz = scalar[3];
+    doublet_pole_mhz = scalar[4];
+    second_pole_mhz = scalar[5];
+    slew_v_per_us = scalar[6];
+    offset_sigma_mv = scalar[7];
+    c_unit_pf = scalar[8];
+    c_in_pf = scalar[9];
     if (gm_ms <= 0 || c_out_pf <= 0 || doublet_zero_mhz <= 0 || doublet_pole_mhz <= 0 || second_pole_mhz <= 0
-        || slew_v_per_us <= 0 || c_unit_pf <= 0 || c_in_pf < 0)
+        || slew_v_per_us <= 0 || c_unit_pf <= 0 || c_in_pf < 0 || offset_sigma_mv < 0)
       $fatal(1, "boota_model: %s holds a non-physical value", path);
     for (int i = 0; i < SWING_POINTS; i++)
       if (inv_gain[i] <= 0 || (i > 0 && swing_level[i] <= swing_level[i - 1]))
         $fatal(1, "boota_model: %s: the swing levels must rise and their gains be positive", path);
     if (swing_level[0] >= 0 || swing_level[SWING_POINTS - 1] <= 0)
       $fatal(1, "boota_model: %s: the swing levels must span zero", path);
+
+    offset_mv = OFFSET_MV;
+    if ($value$plusargs("boota_model_offset_mv=%s", offset_text)) begin
+      rest = "";
+      if ($sscanf(offset_text, "%f %s", offset_mv, rest) != 1)
+        $fatal(1, "boota_model: +boota_model_offset_mv=%s is not a number", offset_text);
+    end
   endtask
 
   // static gain: 1/A between the swing levels is linear, and held at its end values beyond them

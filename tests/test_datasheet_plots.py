@@ -198,11 +198,14 @@ def test_clocked_noise_of_a_flat_density():
 
 def test_feedback_factor(tmp_path):
     params = tmp_path / "corner.txt"
-    params.write_text("# generated\nc_unit_pf = 1.0\nc_in_pf = 1.0\n")
+    text = (CASES / "model_single_pole.txt").read_text()
+    params.write_text(text.replace("c_in_pf = 0.0", "c_in_pf = 1.0"))
     assert plots.feedback_factor(params) == pytest.approx(0.25)
-    params.write_text("c_unit_pf = 1.0\n")
+    params.write_text(text.replace("c_in_pf = 0.0\n", ""))
     with pytest.raises(plots.PlotError, match="c_in_pf"):
         plots.feedback_factor(params)
-    params.write_text("c_unit_pf = 1.0\nc_in_pf = one\n")
-    with pytest.raises(plots.PlotError, match="not a number"):
+    params.write_text(text.replace("c_in_pf = 0.0", "c_in_pf = one"))
+    with pytest.raises(plots.PlotError, match="unreadable line"):
         plots.feedback_factor(params)
+    with pytest.raises(plots.PlotError, match="unreadable line"):
+        plots.feedback_factor(CASES / "model_decimal_comma.txt")

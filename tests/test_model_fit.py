@@ -150,3 +150,65 @@ def test_echoed_value():
 def test_fit_all_fails_on_a_missing_file(tmp_path):
     with pytest.raises(model_fit.FitError):
         model_fit.fit_all(tmp_path)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_read_parameters_known_file():
+    values = model_fit.read_parameters(CASES / "model_single_pole.txt")
+    assert set(values) == set(model_fit.PARAMETERS)
+    assert values["gm_ms"] == 1.0 and values["second_pole_mhz"] == 1e5 and values["offset_sigma_mv"] == 1.0
+
+
+def test_read_parameters_decimal_comma():
+    with pytest.raises(model_fit.FitError, match=r"model_decimal_comma.txt line 13: unreadable line 'inv_gain_3 = 1,0e-09'"):
+        model_fit.read_parameters(CASES / "model_decimal_comma.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("gm_ms = 1.0", "gm_ms = 1.0 mS"), "unreadable line"),
+    (("gm_ms = 1.0", "gm_ms = 1_0"), "unreadable line"),
+    (("gm_ms = 1.0", "gm_ms = nan"), "unreadable line"),
+    (("gm_ms = 1.0", "gm_ms 1.0"), "unreadable line"),
+    (("gm_ms = 1.0", "gm_ms = 1.0\ngm_ms = 1.0"), "given twice"),
+    (("gm_ms = 1.0", "gm_ms = 1.0\noffset_mv = 0"), "unknown parameter"),
+    (("gm_ms = 1.0\n", ""), "holds no gm_ms"),
+])
+def test_read_parameters_rejects_garbled_lines(tmp_path, change, message):
+    path = tmp_path / "params.txt"
+    path.write_text((CASES / "model_single_pole.txt").read_text().replace(*change))
+    with pytest.raises(model_fit.FitError, match=message):
+        model_fit.read_parameters(path)
+
+
+def test_format_parameters_round_trip(tmp_path):
+    sigma = tmp_path / "sigma.txt"
+    sigma.write_text("# bench offset, 100 samples\noffset_sigma_mv = 1.15\n")
+    fitted = model_fit.read_parameters(CASES / "model_single_pole.txt")
+    fitted["c_out_pf"] = 2.123456789123
+    path = tmp_path / "params.txt"
+    path.write_text(model_fit.format_parameters(fitted, "tt_1v80_27", sigma))
+    assert "# bench offset, 100 samples" in path.read_text()
+    back = model_fit.read_parameters(path)
+    assert back["offset_sigma_mv"] == 1.15
+    assert model_fit.largest_difference(fitted, back) < 1e-6
+
+
+@pytest.mark.parametrize("text", ["offset_sigma_mv = 0\n", "offset_sigma_mv = 1,15\n", "# no figure\n"])
+def test_offset_sigma_must_be_a_positive_figure(tmp_path, text):
+    path = tmp_path / "sigma.txt"
+    path.write_text(text)
+    with pytest.raises(model_fit.FitError):
+        model_fit.offset_sigma(path)
+    with pytest.raises(model_fit.FitError, match="missing"):
+        model_fit.offset_sigma(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("name", ["gm_ms", "inv_gain_6"])
+def test_largest_difference_in_either_order(name):
+    base = model_fit.read_parameters(CASES / "model_single_pole.txt")
+    moved = dict(base, **{name: base[name] * 1.002, "c_in_pf": 0.0, "offset_sigma_mv": 5.0})
+    moved["slew_v_per_us"] = base["slew_v_per_us"] * 0.9995
+    assert model_fit.largest_difference(base, moved) == pytest.approx(100 * 0.002 / 1.002)
+    assert model_fit.largest_difference(moved, base) == pytest.approx(100 * 0.002 / 1.002)

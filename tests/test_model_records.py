@@ -43,3 +43,22 @@ def test_too_few_levels_fail():
         model_records.analyse(levels(100), [2 * v for v in levels(100)])
     with pytest.raises(model_records.RecordError):
         model_records.analyse([0.1] * 200, [0.2] * 200)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_garbled_parameter_file_stops_the_records(tmp_path, capsys):
+    for corner in model_records.CORNERS:
+        (tmp_path / f"{corner}.txt").write_text((CASES / "model_single_pole.txt").read_text())
+    (tmp_path / "ss_1v62_125.txt").write_text((CASES / "model_decimal_comma.txt").read_text())
+    out = tmp_path / "records.csv"
+    code = model_records.main(["--params", str(tmp_path), "--out", str(out), "--offset-out", str(tmp_path / "o.csv")])
+    assert code == 1
+    assert f"{tmp_path / 'ss_1v62_125.txt'} line 13: unreadable line" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_parameter_file_stops_the_records(tmp_path, capsys):
+    assert model_records.main(["--params", str(tmp_path), "--out", str(tmp_path / "r.csv")]) == 1
+    assert "tt_1v80_27.txt is missing" in capsys.readouterr().err

@@ -281,8 +281,11 @@ def read_figure(path, name):
 
 def feedback_factor(params_path):
     """cf over cf, cs and the summing node's own capacitance, from a model parameter file."""
-    unit = read_figure(params_path, "c_unit_pf")
-    summing = read_figure(params_path, "c_in_pf")
+    try:
+        values = model_fit.read_parameters(params_path)
+    except model_fit.FitError as error:
+        raise PlotError(str(error)) from None
+    unit, summing = values["c_unit_pf"], values["c_in_pf"]
     return model_fit.CF_UNITS * unit / ((model_fit.CS_UNITS + model_fit.CF_UNITS) * unit + summing)
 
 

@@ -21,6 +21,9 @@ DECKS = ROOT / "bench" / "model"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
 CELLS = ("boota_core", "boota_bias", "boota_sequencer")
 SETTLE_STOP = 3.05e-6
+PARAMS = ROOT / "model" / "params"
+# the two waveforms find their input edges on different time grids
+EDGE_TOLERANCE = 1e-9
 
 # the lines that signoff puts in the .spiceinit of its own runs
 SPICEINIT = """set num_threads=1
@@ -131,6 +134,32 @@ def run_model(folder, parameters):
     return data
 
 
+def step_difference(transistor, model):
+    """Largest relative difference (%) between the model's and the transistors' settling times, step by step.
+
+    Each list holds (edge, duration, size) per step, as settle.settle_times gives them.
+    """
+    if not transistor or not model:
+        raise BenchError("no settled steps to compare")
+    if len(model) != len(transistor):
+        raise BenchError(f"the model settled {len(model)} steps, the transistors {len(transistor)}")
+    worst = 0.0
+    for (edge, duration, size), (model_edge, model_duration, model_size) in zip(transistor, model):
+        if abs(model_edge - edge) > EDGE_TOLERANCE:
+            raise BenchError(f"the model's step at {model_edge * 1e9:.1f} ns meets the transistors' at {edge * 1e9:.1f} ns")
+        if size * model_size <= 0:
+            raise BenchError(f"the step at {edge * 1e9:.1f} ns moves the model and the transistors in opposite directions")
+        if duration <= 0:
+            raise BenchError(f"the transistors' step at {edge * 1e9:.1f} ns settles in no time")
+        worst = max(worst, 100 * abs(model_duration - duration) / duration)
+    return worst
+
+
+def committed_difference(parameters, corner, folder=PARAMS):
+    """Largest relative difference (%) between the fit and the corner's committed parameter file."""
+    return model_fit.largest_difference(parameters, model_fit.read_parameters(Path(folder) / f"{corner}.txt"))
+
+
 def main():
     try:
         env = environment()
@@ -151,24 +180,34 @@ def main():
                 raise BenchError(f"{label} stops at {data['time'][-1] * 1e9:.1f} ns, short of {SETTLE_STOP * 1e9:.0f} ns")
         transistor = settle.settle_times(transistor_data)
         model = settle.settle_times(model_data)
+        step_error = step_difference(transistor, model)
     except (BenchError, FitError, SettleError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    if len(model) != len(transistor):
-        print(f"model: the model settled {len(model)} steps, the transistors {len(transistor)}", file=sys.stderr)
-        return 1
+    # a missing or unreadable committed file leaves its row without a figure, so that row fails while the
+    # fitted file above stays for make model-check to install
+    try:
+        stale = committed_difference(parameters, env["SIGNOFF_CORNER"])
+    except FitError as error:
+        print(f"model: the committed parameters: {error}", file=sys.stderr)
+        stale = None
+
     t_transistor = max(duration for _, duration, _ in transistor)
     t_model = max(duration for _, duration, _ in model)
     for (edge, duration, size), (_, model_duration, _) in zip(transistor, model):
-        print(f"step at {edge * 1e9:.1f} ns of {size:+.3f} V: transistors {duration * 1e9:.2f} ns, model {model_duration * 1e9:.2f} ns")
-    for name in model_fit.PARAMETERS + ("fit_rms",):
+        print(f"step at {edge * 1e9:.1f} ns of {size:+.3f} V: transistors {duration * 1e9:.2f} ns, "
+              f"model {model_duration * 1e9:.2f} ns ({100 * (model_duration - duration) / duration:+.2f}%)")
+    for name in model_fit.FITTED + ("fit_rms",):
         print(f"{name} = {parameters[name]:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"transistor_settle_ns = {t_transistor * 1e9:.3f}")
     print(f"model_settle_ns = {t_model * 1e9:.3f}")
     print(f"settle_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.3f}")
+    print(f"step_error_pct = {step_error:.3f}")
+    if stale is not None:
+        print(f"params_difference_pct = {stale:.4f}")
     return 0
 
 

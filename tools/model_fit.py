@@ -22,10 +22,16 @@ MAX_ITERATIONS = 200
 SWING_POINTS = 7
 SLEW_SHARE = (0.1, 0.4)
 
-PARAMETERS = (("dc_gain_db",) + tuple(f"level_{i}" for i in range(SWING_POINTS))
-              + tuple(f"inv_gain_{i}" for i in range(SWING_POINTS))
-              + ("gm_ms", "c_out_pf", "doublet_zero_mhz", "doublet_pole_mhz", "second_pole_mhz",
-                 "slew_v_per_us", "offset_mv", "c_unit_pf", "c_in_pf"))
+FITTED = (("dc_gain_db",) + tuple(f"level_{i}" for i in range(SWING_POINTS))
+          + tuple(f"inv_gain_{i}" for i in range(SWING_POINTS))
+          + ("gm_ms", "c_out_pf", "doublet_zero_mhz", "doublet_pole_mhz", "second_pole_mhz",
+             "slew_v_per_us", "c_unit_pf", "c_in_pf"))
+PARAMETERS = FITTED + ("offset_sigma_mv",)
+
+# the offset comes from mismatch, which the fit's decks leave out, so its sigma is kept as a figure of its own
+OFFSET_SIGMA = ROOT / "model" / "offset_sigma.txt"
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class FitError(Exception):
@@ -285,13 +291,11 @@ def fit_all(folder):
                                        "real(iunit)", "imag(iunit)"), "ac.dat", min_rows=100)
     swing = read_columns(text("swing.dat"), ("gain",), "swing.dat", min_rows=SWING_POINTS)
     step = read_columns(text("step.dat"), ("vod", "v(vid)"), "step.dat", min_rows=100)
-    ac_log = text("ac.log")
 
     levels, inverse = swing_table(swing)
     dc_gain = 1.0 / inverse[levels.index(0.0)]
     c_unit = unit_capacitance(ac)
     stage = fit_stage(ac, c_unit, dc_gain)
-    offset = echoed(ac_log, "vo_dc_v", "ac.log") / dc_gain - echoed(ac_log, "vx_dc_v", "ac.log")
 
     parameters = {"dc_gain_db": 20 * math.log10(dc_gain)}
     for index, (level, value) in enumerate(zip(levels, inverse)):
@@ -304,7 +308,6 @@ def fit_all(folder):
         "doublet_pole_mhz": stage["pole_hz"] * 1e-6,
         "second_pole_mhz": stage["second_hz"] * 1e-6,
         "slew_v_per_us": fit_slew(step) * 1e-6,
-        "offset_mv": offset * 1e3,
         "c_unit_pf": c_unit * 1e12,
         "c_in_pf": stage["c_in"] * 1e12,
         "fit_rms": stage["rms"],
@@ -312,7 +315,53 @@ def fit_all(folder):
     return parameters
 
 
-def format_parameters(parameters, corner):
+def read_parameters(path, names=PARAMETERS):
+    """The 'name = number' lines of a parameter file; any other text on a line makes it unreadable."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        if not equals or not NAME.fullmatch(name) or not NUMBER.fullmatch(value):
+            raise FitError(f"{path} line {number}: unreadable line '{text}'")
+        if name not in names:
+            raise FitError(f"{path} line {number}: unknown parameter {name}")
+        if name in values:
+            raise FitError(f"{path} line {number}: {name} given twice")
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"{path} holds no {', '.join(missing)}")
+    return values
+
+
+def offset_sigma(path=OFFSET_SIGMA):
+    """The offset bench's sigma and the comment lines that name its run."""
+    value = read_parameters(path, ("offset_sigma_mv",))["offset_sigma_mv"]
+    if value <= 0:
+        raise FitError(f"{path}: offset_sigma_mv must be positive")
+    notes = [line for line in Path(path).read_text().splitlines() if line.startswith("#")]
+    return value, notes
+
+
+def format_parameters(parameters, corner, sigma_path=OFFSET_SIGMA):
+    sigma, notes = offset_sigma(sigma_path)
     lines = [f"# boota_model parameters at {corner}, fitted by tools/model_bench.py"]
-    lines += [f"{name} = {parameters[name]:.9g}" for name in PARAMETERS]
+    lines += [f"{name} = {parameters[name]:.9g}" for name in FITTED]
+    lines += notes + [f"offset_sigma_mv = {sigma:.9g}"]
     return "\n".join(lines) + "\n"
+
+
+def largest_difference(fitted, committed):
+    """Largest relative difference (%) between two parameter sets over the fitted names."""
+    worst = 0.0
+    for name in FITTED:
+        a, b = fitted[name], committed[name]
+        scale = max(abs(a), abs(b))
+        if scale > 0:
+            worst = max(worst, 100 * abs(a - b) / scale)
+    return worst

@@ -1,14 +1,17 @@
 `timescale 1ns / 1ps
 
 // steps of vin in the amplifying phase, with the output printed just after an update at set times after each
-module model_single_pole_tb;
+module model_single_pole_tb #(
+  parameter real SOURCE_KOHM = 0.0,
+  parameter real OFFSET_MV = 0.0
+);
 
   logic ph1 = 1'b1;
   logic ph2 = 1'b0;
   real vin = 0.3;
   real vout;
 
-  boota_model #(.UPDATE_NS(0.5)) dut (.ph1(ph1), .ph2(ph2), .vin(vin), .vout(vout));
+  boota_model #(.UPDATE_NS(0.5), .SOURCE_KOHM(SOURCE_KOHM), .OFFSET_MV(OFFSET_MV)) dut (.ph1(ph1), .ph2(ph2), .vin(vin), .vout(vout));
 
   task report(input real step_time);
     real offsets [0:7];
