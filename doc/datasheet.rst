@@ -322,17 +322,52 @@ chip's simulations:
 ph1 samples vin (the differential voltage on the Cs bottom plates) and resets the output, ph2 amplifies, and
 vout is the differential output in volts. The model holds the gain as a function of the differential output
 (1/A at the seven levels of the swing bench), the slew current, a dominant pole, one booster doublet and a
-second pole, and the input offset. Between phase edges it computes the output in closed form, so a run over
-the whole code range takes seconds. Its parameters come from the model bench (``make model-check
-CORNER=...``), which fits them from short runs of the extracted core at that corner, and are committed in
-model/params, one file per corner. Nothing in the model is tuned by hand.
+second pole. Between phase edges it computes the output in closed form, so a run over the whole code range
+takes seconds. Its parameters come from the model bench (``make model-check CORNER=...``), which fits them
+from short runs of the extracted core at that corner, and are committed in model/params, one file per
+corner. Nothing in the model is tuned by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Description
+   * - PARAMS
+     - none
+     - parameter file (or +boota_model_params=FILE)
+   * - OFFSET_MV
+     - 0
+     - input-referred offset in mV (or +boota_model_offset_mv=MV, which takes precedence)
+   * - SOURCE_KOHM
+     - 0
+     - source resistance to each Cs bottom plate in kOhm; 0 drives the plates directly
+   * - CS_UNITS, CF_UNITS
+     - 2, 1
+     - Cs and Cf in unit capacitors
+   * - UPDATE_NS
+     - 0.1
+     - interval of the vout updates between events; 0 updates vout at events only
+
+The input offset comes from mismatch, which the fitted decks leave out, so it is set by the user and is zero
+by default. Each parameter file gives its sigma as offset_sigma_mv: 1.15 mV, from 100 mismatch samples of
+the offset bench at tt_1v80_27 (``make mc``), at every corner. A parameter file holds one ``name = number``
+per line, and the model stops on any line that holds more.
 
 The model's 0.01% settling time in the settle stage agrees with the transistors' within 0.5% at every
-corner (row model_agreement, limit 15%). ``make records`` runs the model over 8192 input levels from
--0.35 V to 0.35 V at each corner (figure 7): the residue gain error is -0.004% to -0.007% and the worst
-transfer error 0.16 to 0.31 LSB of 13 bits over the 1.4 Vpp output. The model leaves out the switches'
-charge injection and resistance, the common-mode loop and noise, so the transistor stage's gain error (row
-function) is about twice the model's.
+corner (row model_agreement, limit 15%). Step by step, over the four steps of the settle stage, it agrees
+within 1.5% (row model_step_agreement, the project's own, limit 2%: 1.34% at tt_1v80_27, 0.49% at
+ss_1v62_m40, 0.60% at ss_1v62_125, 0.97% at ff_1v98_m40 and 1.48% at ff_1v98_125, from ``make model-check``
+at each corner). Row model_params_current, also the project's own, holds the committed parameter files
+within 0.1% of the model bench's own fit at each corner, so that they cannot go stale.
+
+``make records`` runs the model over 8192 input levels from -0.35 V to 0.35 V at each corner (figure 7),
+with no input offset and at plus and minus three sigma (3.45 mV). With no offset the residue gain error is
+-0.004% to -0.007% and the worst transfer error 0.16 to 0.31 LSB of 13 bits over the 1.4 Vpp output
+(doc/records.csv). At plus and minus three sigma the output moves by the offset over the feedback factor,
+76 to 82 LSB, and the worst error after gain and offset stays within 0.02 LSB (doc/records_offset.csv). The
+model leaves out the switches' charge injection and resistance, the common-mode loop and noise, so the
+transistor stage's gain error (row function) is about twice the model's.
 
 Sequencer
 ---------

@@ -718,10 +718,10 @@ rtl/boota_model.sv models the amplifier in its residue stage. The input pair is 
 drive passes through the booster doublet and a second pole, is clipped at the slew current, and charges
 the output node (c_out with cf). The summing node follows from charge conservation on cs, cf and the
 input capacitance, with the charge that ph1 leaves. The static gain is 1/A at the seven output levels of
-the swing deck, interpolated linearly, and the input offset comes from the operating point. Between events
-the model is linear, or slewing, in three or four states; it evaluates each state's exponential in closed
-form from the eigenvalues and finds the end of slewing by regula falsi, so a phase costs a few evaluations
-whatever its length.
+the swing deck, interpolated linearly, and the input offset is set by the user (zero by default). Between
+events the model is linear, or slewing, in three or four states; it evaluates each state's exponential in
+closed form from the eigenvalues and finds the end of slewing by regula falsi, so a phase costs a few
+evaluations whatever its length.
 
 The model bench (tools/model_bench.py, bench ``model``) runs four decks at the corner on the extracted core
 with the bias and the sequencer: the stage of bench/settle.sp held in its amplifying phase in ac, whose vo/vx
@@ -777,13 +777,143 @@ The fitted parameters are committed in model/params, one file per corner, and se
 sequencer's testbench. The model leaves out charge injection and switch resistance in ph1 and the ph2 join,
 the common-mode loop, noise, and the gain beyond 0.7 V, where it holds its end values.
 
+Model offset
+------------
+
+The fit first took the input offset from the operating point of bench/model/ac.sp, which holds no mismatch,
+so every parameter file gave about 1e-9 mV and the records showed no offset. The offset is now set by the
+user, as the module parameter OFFSET_MV or at run time as +boota_model_offset_mv=MV (which takes
+precedence), and is zero by default. A plusarg with anything after the number stops the run.
+
+Every parameter file carries offset_sigma_mv beside the fitted values, so that a run can place the offset
+at a chosen number of sigmas. The figure is 1.15 mV, the sigma of ``make mc``'s 100 fixed-seed samples of
+bench offset at tt_1v80_27 (see Offset over 100 samples). That run was made before boota_core was drawn,
+and the CI's 30 samples on the extracted core give 0.97 mV; the larger figure, from the larger sample, is
+kept. It is written once, in model/offset_sigma.txt with a comment that names its run, and the model bench
+copies both into every parameter file it writes. Every corner's file therefore carries the tt_1v80_27
+figure, the only corner with mismatch samples. After a new ``make mc``, model/offset_sigma.txt takes the
+new sigma and ``make model-check`` is rerun at each corner.
+
+tests/test_model_icarus.py sets plus 1 mV through the parameter and minus 1 mV through the plusarg on the
+single-pole case (beta of 1/3). The settled output moves by plus and minus 3 mV within 1 uV.
+
+Parameter files
+---------------
+
+The SystemVerilog reader took ``inv_gain_3 = 1,07e-05`` as 1.0, because $sscanf stops at the comma, and
+``make records`` then ran to the end with a gain error of -70%. Both readers now refuse a line with any text
+after its number. The SystemVerilog reader scans for one more word after the number, and the Python reader
+(read_parameters in tools/model_fit.py, used by ``make records``, the model bench and the datasheet plots)
+matches the whole value against a decimal number, which also refuses Python's own forms (1_0, nan, inf).
+Both also refuse an unknown name and a name given twice, and both name the file and the line. On
+tests/cases/model_decimal_comma.txt each stops with ``model_decimal_comma.txt line 13: unreadable line
+'inv_gain_3 = 1,0e-09'``, and ``make records`` stops on it before any run.
+
+With the regenerated model/params/tt_1v80_27.txt, ``make logic`` gives the same figures as before: 1812
+checks with no failure and a worst residue error of 29.54 uV.
+
+Step-by-step agreement
+----------------------
+
+Row model_agreement (locked, 15%) compares the slowest step alone and passes a model without its doublet.
+The model bench now also compares each of the four steps of the settle stage and prints step_error_pct, the
+largest relative difference between the model's and the transistors' 0.01% settling times. Row
+model_step_agreement of signoff/boota.toml, the project's own, holds it to at most 2% at every corner. The
+comparison is step_difference in tools/model_bench.py; the two lists must hold the same steps, at the same
+times within 1 ns and in the same direction, or the bench fails.
+
+Each part of the model has a known-answer case in tests/test_model_icarus.py, a small parameter file in
+tests/cases whose stage has a closed form. The cases below are held within 1 mV at 16 instants after two
+input steps. The two-state cases use the exponential of a 2 by 2 matrix (Sylvester's formula).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Case
+     - Closed form
+   * - Doublet
+     - zero at 4 MHz, pole at 6 MHz
+     - output and doublet state; the drive is gm k at once and gm (1 - k) through the pole, k = 1.5
+   * - Second pole
+     - 0.25 rad/ns, twice the loop's 0.125 rad/ns
+     - output and pole state, damping 1/sqrt(2), so the output overshoots
+   * - Input capacitance
+     - 1 pF on the summing node
+     - one pole, beta 1/4, time constant 11 ns, jump 0.18 of the input step
+   * - Source resistance
+     - 1 kOhm to the cs bottom plates
+     - output and the charge on cs; the output does not jump
+
+Each case also checks that its part moves the output by more than 10 mV against the single-pole case (or
+the doublet's zero and pole swapped), so a missing part cannot pass.
+
+Stale parameter files
+---------------------
+
+``make records`` and the sequencer's testbench read model/params, which only ``make model-check`` rewrites.
+The model bench now reads the corner's committed file and prints params_difference_pct, the largest relative
+difference over the fitted values between its own fit and that file (offset_sigma_mv aside, since it is not
+fitted). Row model_params_current of signoff/boota.toml, the project's own, holds it to at most 0.1%. A
+missing or unreadable file prints no figure, and the row fails. The parameter files are written with 9
+significant digits. Because the row compares the fit with the file that ``make model-check`` is about to
+replace, model-check installs the new file when every other row of the bench is met, and keeps the old one
+otherwise.
+
+The new rows were run with ``make model-check CORNER=...`` (``signoff sim signoff/boota.toml model --corner
+CORNER --samples 0``, one core) on the extracted core, first at tt_1v80_27 and ss_1v62_m40 and then at the
+other three corners, which rewrote all five files in the new format. The first run at each corner found the
+earlier file in the old format (an offset_mv line and no offset_sigma_mv), so model_params_current was not
+measured there. The fitted values came out equal to the earlier files' in every digit at all five corners.
+A second run at tt_1v80_27 and at ss_1v62_m40 then gave params_difference_pct of 0.0000 (the fit repeats
+exactly).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps, model against transistors
+     - step_error_pct
+     - params_difference_pct
+     - CPU (s)
+   * - tt_1v80_27
+     - +1.34%, -0.16%, +1.33%, +0.51%
+     - 1.342
+     - 0.0000 (second run)
+     - 126, 124
+   * - ss_1v62_m40
+     - +0.39%, -0.49%, +0.14%, +0.42%
+     - 0.485
+     - 0.0000 (second run)
+     - 163, 166
+   * - ss_1v62_125
+     - +0.60%, -0.44%, +0.38%, -0.09%
+     - 0.599
+     - not measured (old format)
+     - 144
+   * - ff_1v98_m40
+     - +0.97%, -0.43%, +0.87%, +0.42%
+     - 0.973
+     - not measured (old format)
+     - 165
+   * - ff_1v98_125
+     - +1.47%, -0.47%, +0.71%, +0.44%
+     - 1.475
+     - not measured (old format)
+     - 143
+
+The steps are -0.5 V, +1 V, +0.5 V and -1 V at the output. The model settles the 0.5 V steps up to 1.5%
+slower than the transistors, and the 1 V steps within 0.5%.
+
 Model records
 -------------
 
 ``make records`` (tools/model_records.py with tb/boota_records_tb.sv) runs the model in the residue stage of
 bench/stage.sp (40 MHz, ph2 of 200 ns) over 8192 input levels from -0.35 V to 0.35 V at each corner's
-parameter file, in 15.6 s for the five corners, and writes doc/records.csv. Errors are against twice the
-sampled input, in LSB of 13 bits over the 1.4 Vpp output (170.9 uV):
+parameter file. Each corner runs with no input offset and at plus and minus three times its offset_sigma_mv
+(3.45 mV), in 57 s for the five corners. The runs with no offset go to doc/records.csv and all three to
+doc/records_offset.csv, and each run prints its summary. Errors are against twice the sampled input, in LSB
+of 13 bits over the 1.4 Vpp output (170.9 uV). With no offset:
 
 .. list-table::
    :header-rows: 1
@@ -816,6 +946,40 @@ sampled input, in LSB of 13 bits over the 1.4 Vpp output (170.9 uV):
 Every corner stays within a third of an LSB. The records hold finite gain, static nonlinearity and
 incomplete settling only; the transistor stage (row function, 0.0081% at tt) shows about twice the model's
 gain error, the rest being the switches' charge, which the model does not hold.
+
+At plus and minus three sigma of offset the output moves by the offset over beta (13.4 mV at tt_1v80_27),
+and the gain error and the worst error after gain and offset stay as above within 0.002 LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output offset at +3.45 mV
+     - Worst error at +3.45 mV
+     - Worst error at -3.45 mV
+   * - tt_1v80_27
+     - 78.31 LSB
+     - 78.48 LSB
+     - -78.48 LSB
+   * - ss_1v62_m40
+     - 76.67 LSB
+     - 76.82 LSB
+     - -76.82 LSB
+   * - ss_1v62_125
+     - 75.84 LSB
+     - 76.01 LSB
+     - -76.01 LSB
+   * - ff_1v98_m40
+     - 81.51 LSB
+     - 81.80 LSB
+     - -81.80 LSB
+   * - ff_1v98_125
+     - 80.42 LSB
+     - 80.72 LSB
+     - -80.72 LSB
+
+An untrimmed stage at three sigma is thus about 80 LSB off. The offset moves the whole transfer curve and leaves its shape, so the zero-offset records still
+describe the stage's linearity.
 
 Sequencer testbench
 -------------------
@@ -920,7 +1084,8 @@ those runs gave the figures below. The CI run then caught all three (signoff's f
      - row startup
      - t_start_us 15 (the run length) at tt_1v80_27, the core current 36 pA
    * - bias_resistor_narrow
-     - rcore at the kit's narrowest res_high_po width (0.35 um), so the bias currents fall to about a quarter
+     - rcore at the kit's narrowest res_high_po width (0.35 um), so the bias currents fall to about 40%, as
+       the fitted slew shows (the patch said a quarter until its comment was matched to the run)
      - row model_settling (model_settle_ns at most 180 ns)
      - model 161.2 ns at tt_1v80_27, 213.7 ns at ss_1v62_m40 and 193.9 ns at ss_1v62_125 (slew 26.7 V/us at tt
        against 66.3 V/us)

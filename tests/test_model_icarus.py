@@ -13,8 +13,6 @@ CASES = ROOT / "tests" / "cases"
 BETA = 1 / 3
 ALPHA = 2 / 3
 C_EFF = 2.0 + 1.0 * (1 - BETA)
-TAU = C_EFF / (1.0 * (BETA + 1e-9))
-JUMP = 1.0 * ALPHA / C_EFF
 HELD = 0.3
 
 
@@ -37,25 +35,27 @@ def run(tmp_path, params, settings=(), plusargs=()):
     return [(float(when), float(value)) for when, value in samples]
 
 
-def expected(when, slew=None):
+def expected(when, slew=None, alpha=ALPHA, beta=BETA, c_eff=C_EFF):
     """Closed-form stage output: the jump through cs and cf, then a single pole, slewing first if asked."""
+    tau = c_eff / (1.0 * (beta + 1e-9))
+    jump = 1.0 * alpha / c_eff
     steps = [(50.0, -0.2, -0.2 - HELD), (150.0, 0.55, 0.75)]
     level = 0.0
     for index, (start, vin, change) in enumerate(steps):
         end = steps[index + 1][0] if index + 1 < len(steps) else math.inf
-        final = -ALPHA * (vin - HELD) / (BETA + 1e-9)
-        begin = level + JUMP * change
-        if slew is not None and abs(final - begin) > slew * TAU:
-            ramp_end = start + (abs(final - begin) - slew * TAU) / slew
+        final = -alpha * (vin - HELD) / (beta + 1e-9)
+        begin = level + jump * change
+        if slew is not None and abs(final - begin) > slew * tau:
+            ramp_end = start + (abs(final - begin) - slew * tau) / slew
             sign = 1 if final > begin else -1
 
             def value(t, final=final, begin=begin, ramp_end=ramp_end, sign=sign, start=start):
                 if t <= ramp_end:
                     return begin + sign * slew * (t - start)
-                return final - sign * slew * TAU * math.exp(-(t - ramp_end) / TAU)
+                return final - sign * slew * tau * math.exp(-(t - ramp_end) / tau)
         else:
             def value(t, final=final, begin=begin, start=start):
-                return final + (begin - final) * math.exp(-(t - start) / TAU)
+                return final + (begin - final) * math.exp(-(t - start) / tau)
         if when < end:
             return value(when)
         level = value(end)
@@ -220,20 +220,15 @@ def test_second_pole_closed_form(tmp_path):
         assert value == pytest.approx(two_state(second_pole_system, when, (ALPHA / C_EFF, 0.0)), abs=1e-3), f"at {when} ns"
     # at a damping of 1/sqrt(2) the output overshoots the settled -2 vin step
     assert min(value for when, value in samples if 50 < when < 150) < 1.0 - 0.03
+    assert max(abs(value - expected(when)) for when, value in samples) > 0.01
 
 
 def test_input_capacitance_closed_form(tmp_path):
-    alpha, beta = 2 / 4, 1 / 4
-    c_eff = 2.0 + 1.0 * (1 - beta)
-    tau = c_eff / beta
-    level = 0.0
-    vin = HELD
-    for when, value in run(tmp_path, "model_input_cap.txt"):
-        start, step = max((s for s in STEPS if s[0] <= when), key=lambda s: s[0])
-        before = 0.0 if start == STEPS[0][0] else -alpha * (STEPS[0][1] - HELD) / beta * (1 - math.exp(-(start - STEPS[0][0]) / tau))
-        begin = before + 1.0 * alpha / c_eff * (step - (HELD if start == STEPS[0][0] else STEPS[0][1]))
-        final = -alpha * (step - HELD) / beta
-        assert value == pytest.approx(final + (begin - final) * math.exp(-(when - start) / tau), abs=1e-3), f"at {when} ns"
+    # 1 pF on the summing node: alpha 1/2, beta 1/4 and cf (1 - beta) on the output
+    samples = run(tmp_path, "model_input_cap.txt")
+    for when, value in samples:
+        assert value == pytest.approx(expected(when, alpha=0.5, beta=0.25, c_eff=2.75), abs=1e-3), f"at {when} ns"
+    assert max(abs(value - expected(when)) for when, value in samples) > 0.01
 
 
 def test_source_resistance_closed_form(tmp_path):
