@@ -865,8 +865,9 @@ CORNER --samples 0``, one core) on the extracted core, first at tt_1v80_27 and s
 other three corners, which rewrote all five files in the new format. The first run at each corner found the
 earlier file in the old format (an offset_mv line and no offset_sigma_mv), so model_params_current was not
 measured there. The fitted values came out equal to the earlier files' in every digit at all five corners.
-A second run at tt_1v80_27 and at ss_1v62_m40 then gave params_difference_pct of 0.0000 (the fit repeats
-exactly).
+A second ``make model-check`` at tt_1v80_27 and at ss_1v62_m40, and ``signoff sim signoff/boota.toml model
+--corner ss_1v62_125,ff_1v98_m40,ff_1v98_125 --samples 0 -j 1`` at the other three, then gave
+params_difference_pct of 0.0000 everywhere (the fit repeats exactly), with the same step figures.
 
 .. list-table::
    :header-rows: 1
@@ -889,18 +890,18 @@ exactly).
    * - ss_1v62_125
      - +0.60%, -0.44%, +0.38%, -0.09%
      - 0.599
-     - not measured (old format)
-     - 144
+     - 0.0000 (second run)
+     - 144, 171
    * - ff_1v98_m40
      - +0.97%, -0.43%, +0.87%, +0.42%
      - 0.973
-     - not measured (old format)
-     - 165
+     - 0.0000 (second run)
+     - 165, 183
    * - ff_1v98_125
      - +1.47%, -0.47%, +0.71%, +0.44%
      - 1.475
-     - not measured (old format)
-     - 143
+     - 0.0000 (second run)
+     - 143, 137
 
 The steps are -0.5 V, +1 V, +0.5 V and -1 V at the output. The model settles the 0.5 V steps up to 1.5%
 slower than the transistors, and the 1 V steps within 0.5%.
