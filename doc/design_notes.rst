@@ -1198,3 +1198,73 @@ input common mode, its drain-source voltage against the folding node shrinks to 
 built with it must hold above its vdsat. The figures are of the device alone. No amplifier was built with
 either candidate, no stress run with vdd at 0 V and an input at 3.63 V was made, and the product is
 unchanged.
+
+Gain rows at 3 sigma of mismatch
+--------------------------------
+
+Ten samples a case show only the middle of the distribution, so ``make mc-gain`` runs the two gain rows
+under mismatch on the extracted core at 100 samples at each row's worst 1.62 V case and 30 at the other five
+(the same fixed seeds as CI, whose ten are the first ten), and tools/mc_sigma.py prints each case's mean,
+sigma, mean minus three sigma and worst sample with its output common mode. The goal is a mean minus three
+sigma of at least 82 dB for the least gain over the 1.4 Vpp swing and 88 dB for the DC gain at every case.
+The run on the design with the 16.5 kOhm P replica, before the margin revision below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Swing: mean, sigma (dB)
+     - Swing: mean minus 3 sigma (dB)
+     - Swing: worst (dB), its vocm (V)
+     - DC: mean, sigma (dB)
+     - DC: mean minus 3 sigma (dB)
+     - DC: worst (dB), its vocm (V)
+   * - ff, 1.62 V, 125 C
+     - 84.15, 1.50 (100)
+     - 79.64
+     - 79.88, 0.814
+     - 91.96, 0.51
+     - 90.43
+     - 90.71, 0.825
+   * - ff, 1.62 V, -40 C
+     - 90.91, 1.36
+     - 86.82
+     - 86.97, 0.806
+     - 91.33, 1.24 (100)
+     - 87.62
+     - 87.03, 0.818
+   * - tt, 1.62 V, 125 C
+     - 89.94, 1.58
+     - 85.20
+     - 86.59, 0.808
+     - 96.66, 0.54
+     - 95.05
+     - 95.39, 0.821
+   * - tt, 1.62 V, -40 C
+     - 95.61, 1.39
+     - 91.44
+     - 91.64, 0.804
+     - 96.08, 1.44
+     - 91.76
+     - 91.98, 0.804
+   * - ss, 1.62 V, 125 C
+     - 94.35, 1.49
+     - 89.87
+     - 91.06, 0.805
+     - 100.41, 0.54
+     - 98.77
+     - 99.16, 0.818
+   * - ss, 1.62 V, -40 C
+     - 99.49, 1.40
+     - 95.28
+     - 95.52, 0.803
+     - 100.04, 1.46
+     - 95.67
+     - 95.93, 0.803
+
+Two goals were missed: the swing at ff, 1.62 V, 125 C, where mean minus three sigma (79.64 dB) is under even
+the 80 dB limit of row gain_swing_mismatch and one sample of 100 (79.88 dB) misses it, and the DC gain at
+ff, 1.62 V, -40 C (87.62 dB against 88 dB, worst sample 87.03 dB). The ff, 1.62 V, 125 C case of the swing
+ran first as its own ``signoff sim`` with ``-j 4``; the Makefile then stopped on signoff's non-zero exit for
+the missed sample, so the target now goes on past it and lets mc_sigma require every sample, and the other
+five runs were made from the same commands.
