@@ -95,7 +95,13 @@ set devices = (
 + bias_xmcorek xbias.xmcorek nfet 50
 + bias_xmcorep1 xbias.xmcorep1 pfet 50
 + bias_xmcorep2 xbias.xmcorep2 pfet 50
++ bias_xmmp1 xbias.xmmp1 pfet 50
++ bias_xmmp2 xbias.xmmp2 pfet 50
++ bias_xmmn xbias.xmmn nfet 50
++ bias_xmmnk xbias.xmmnk nfet 50
++ bias_xmseed xbias.xmseed pfet 50
 + bias_xmcnsrc xbias.xmcnsrc pfet 50
++ bias_xmcnsrcm xbias.xmcnsrcm pfet 50
 + bias_xmcn xbias.xmcn nfet 50
 + bias_xmcpsnk xbias.xmcpsnk nfet 50
 + bias_xmcp xbias.xmcp pfet 50
