@@ -9,16 +9,17 @@ T {orange: typical operating point, tt, 1.8 V, 27 C (branch currents, node level
 T {start-up} 160 -60 0 0 0.3 0.3 {}
 T {constant-gm core} 780 -60 0 0 0.3 0.3 {}
 T {margin core} 1280 -60 0 0 0.3 0.3 {}
-T {copy of the core on an n-diffusion
+T {copy of the core on a p-diffusion
 resistor: its current rises 1.2 times
 from -40 C to 125 C, the core's 1.45
 times, and it feeds the replica levels} 1290 140 0 1 0.2 0.2 {}
-T {n diffusion, 4 kOhm, for its
-larger temperature coefficient;
+T {p diffusion, 3.9 kOhm: a larger
+temperature coefficient than the
+poly, about the same process spread;
 matches the core current at 27 C} 1485 625 0 1 0.2 0.2 {}
 T {1.3 uA from the core, so the
 margin core cannot rest at zero} 1760 225 0 0 0.2 0.2 {}
-T {19.4 uA} 1310 200 0 0 0.2 0.2 {layer=21}
+T {19.3 uA} 1310 200 0 0 0.2 0.2 {layer=21}
 T {70 mV} 1510 500 0 0 0.2 0.2 {layer=21}
 T {vcn generator} 2030 -60 0 0 0.3 0.3 {}
 T {vcp generator} 2380 -60 0 0 0.3 0.3 {}
@@ -50,9 +51,9 @@ from the margin core} 2110 140 0 0 0.2 0.2 {}
 T {replica cascode copy at 4 uA/um,
 so vrefn is the drop on xrcn} 2110 345 0 0 0.2 0.2 {}
 T {11.2 kOhm: sink vdsat
-plus 80 mV at tt; half its
-current rises with the
-margin core, so the drop
+plus 70 mV cold at 1.62 V;
+half its current comes from
+the margin core, so the drop
 grows less than vdsat hot} 2085 620 0 1 0.2 0.2 {}
 T {12 kOhm: source vdsat plus
 105 mV at tt and 50 mV at
@@ -62,14 +63,15 @@ T {replica cascode copy at 2 uA/um
 in its own well, so vrefp sits the
 drop on xrcp below vdd} 2560 225 0 0 0.2 0.2 {}
 T {20 uA copy of the core} 2460 505 0 0 0.2 0.2 {}
-T {16.5 kOhm: source vdsat
-plus 135 mV at ff, 1.62 V,
-cold, for mismatch; on the
-margin core's current it
-adds 150 mV hot, not 230 mV} 2915 45 0 0 0.2 0.2 {}
+T {16.0 kOhm: source vdsat
+plus 150 mV cold at 1.62 V,
+for mismatch; on the margin
+core's current that is 180 mV
+to 190 mV hot, not 230 mV} 2915 45 0 0 0.2 0.2 {}
 T {long l, so its vsg and the replica
 cascode's cancel at any vsd; vrefp
-sits the drop on xrcpr below vdd} 2910 225 0 0 0.2 0.2 {}
+sits the drop on xrcpr below vdd;
+1 uA/um leaves xmcprsnk its room} 2910 225 0 0 0.2 0.2 {}
 T {20 uA from the margin core} 2810 505 0 0 0.2 0.2 {}
 T {diode top, passes the
 replica current} 3160 140 0 0 0.2 0.2 {}
@@ -91,15 +93,15 @@ T {19.3 uA} 810 200 0 0 0.2 0.2 {layer=21}
 T {0.72 V} 955 145 0 0 0.2 0.2 {layer=21}
 T {19.3 uA} 1010 250 0 0 0.2 0.2 {layer=21}
 T {67 mV} 1010 500 0 0 0.2 0.2 {layer=21}
-T {18.5 uA} 2110 250 0 0 0.2 0.2 {layer=21}
+T {18.4 uA} 2110 250 0 0 0.2 0.2 {layer=21}
 T {0.98 V} 2110 290 0 0 0.2 0.2 {layer=21}
 T {0.21 V} 2110 500 0 0 0.2 0.2 {layer=21}
 T {1.56 V} 2560 183 0 0 0.2 0.2 {layer=21}
 T {0.79 V} 2460 330 0 0 0.2 0.2 {layer=21}
 T {19.4 uA} 2460 400 0 0 0.2 0.2 {layer=21}
-T {1.49 V} 2910 183 0 0 0.2 0.2 {layer=21}
-T {0.37 V} 2810 330 0 0 0.2 0.2 {layer=21}
-T {18.7 uA} 2810 400 0 0 0.2 0.2 {layer=21}
+T {1.50 V} 2910 183 0 0 0.2 0.2 {layer=21}
+T {0.44 V} 2810 330 0 0 0.2 0.2 {layer=21}
+T {18.8 uA} 2810 400 0 0 0.2 0.2 {layer=21}
 T {0.59 V} 3160 185 0 0 0.2 0.2 {layer=21}
 T {18.0 uA} 3160 300 0 0 0.2 0.2 {layer=21}
 T {0.21 V} 3160 480 0 0 0.2 0.2 {layer=21}
@@ -327,14 +329,14 @@ C {sky130_fd_pr/res_high_po.sym} 2100 580 2 0 {name=rcn W=0.69 L=23 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 2450 100 2 1 {name=rcp W=0.69 L=25 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2430 250 0 0 {name=mcp W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2430 580 0 0 {name=mcpsnk W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2800 100 2 1 {name=rcpr W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 250 0 0 {name=mcpr W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2800 100 2 1 {name=rcpr W=0.69 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 250 0 0 {name=mcpr W=20 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 580 0 0 {name=mcprsnk W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3130 100 0 0 {name=mrnload W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3130 400 0 0 {name=mrncas W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3130 580 0 0 {name=mrn W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3480 100 0 0 {name=mrp W=80 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 250 0 0 {name=mrpcas W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 250 0 0 {name=mrpcas W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3480 580 0 0 {name=mrpload W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 3700 670 0 0 {name=cwvbn value=30f m=1}
 C {capa.sym} 3780 670 0 0 {name=cwvbp value=30f m=1}
@@ -397,17 +399,16 @@ N 1300 470 1300 700 {lab=vss}
 N 1300 440 1210 440 {lab=vss}
 N 1210 440 1210 700 {lab=vss}
 N 1500 440 1590 440 {lab=vss}
-N 1590 440 1590 580 {lab=vss}
-N 1590 580 1590 700 {lab=vss}
+N 1590 440 1590 700 {lab=vss}
 N 1500 470 1500 510 {lab=mres}
 N 1500 510 1500 550 {lab=mres}
 N 1500 610 1500 700 {lab=vss}
-N 1520 580 1590 580 {lab=vss}
+N 1520 580 1550 580 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 100 0 1 {name=mmp1 W=62 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 100 0 0 {name=mmp2 W=62 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 440 0 1 {name=mmn W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 440 0 0 {name=mmnk W=40 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1500 580 2 0 {name=rm W=1 L=33 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_pd.sym} 1500 580 2 0 {name=rm W=1 L=20 model=res_generic_pd spiceprefix=X mult=1}
 C {lab_wire.sym} 1450 170 0 0 {name=l107 lab=vbpm}
 C {lab_wire.sym} 1500 510 0 0 {name=l108 lab=mres}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 100 0 0 {name=mseed W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -425,5 +426,6 @@ N 2260 130 2260 160 {lab=vcn}
 N 2260 160 2100 160 {lab=vcn}
 C {lab_pin.sym} 2300 100 0 1 {name=l122 lab=vbpm}
 C {lab_wire.sym} 1300 300 0 0 {name=l123 lab=vbnm}
+C {lab_pin.sym} 1550 580 0 1 {name=l124 lab=vdd}
 N 2100 130 2100 160 {lab=vcn}
 N 2100 160 2100 370 {lab=vcn}
