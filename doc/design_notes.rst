@@ -455,7 +455,8 @@ swing ends that the common-mode error and spread reach (1.20 V and 0.41 V out). 
 resistor drops that grow about 1.6 times from -40 C to 125 C, as every vdsat does, so the stack that holds
 100 mV cold under the sources needs about 0.45 V hot, and 1.62 V less 1.20 V leaves 0.42 V. The gain rows
 at the specification's 1.4 Vpp (1.15 V and 0.45 V around a common mode of 0.80 V to 0.82 V) are met with the
-cascodes at the ends at these margins (rows gain_swing and gain_swing_mismatch).
+cascodes at the ends at these margins (rows gain_swing and gain_swing_mismatch). These are the figures
+before the margin core; "Replica margins against temperature" below gives them with it.
 
 Start-up with twice the gate on vbp
 -----------------------------------
@@ -664,7 +665,8 @@ change at a time showed the P side setting it again: a vcn resistor of 11.7 kOhm
 0.2 dB to 0.3 dB, and a P replica resistor of 15.6 kOhm, 16.5 kOhm or 17.5 kOhm gave 86.1 dB, 87.3 dB and
 88.3 dB. A larger drop costs the hot swing end: the least gain over swing at ff, 1.62 V, 125 C went from
 88.0 dB to 86.8 dB and 84.6 dB nominal, and from 86.9 dB to 85.1 dB and 82.3 dB in its worst sample. The P
-replica's resistor is now 16.5 kOhm, which leaves about 2 dB to each of the two limits in those samples.
+replica's resistor was set to 16.5 kOhm, which left about 2 dB to each of the two limits in those samples
+(16.0 kOhm on the margin core's current since, see "Replica margins against temperature").
 The CI run of the drawn core with it gave 87.3 dB (dc_gain_mismatch) and 82.3 dB (gain_swing_mismatch) at
 worst on the extracted core; the schematic run of the same revision, whose samples are other draws, gave
 89.2 dB and 81.0 dB, so the hot swing end keeps 1 dB there.
@@ -937,3 +939,217 @@ A bias resistor of twice the length (L 12.6 um) was tried first for the second f
 settling of 140.2 ns at tt_1v80_27 and 184.6 ns at ss_1v62_m40, caught only at that corner by 5 ns, so the
 narrower width, which cuts the current further, was kept. The transistors' own settling row also misses
 with that fault (191 ns to 195 ns at the ss corners), as a slower amplifier should.
+
+Replica margins against temperature
+-----------------------------------
+
+Each replica level was a res_high_po drop carrying the constant-gm current. That current goes as
+1/(mu R^2), so the drop goes as 1/(mu R), as a Vdsat does, and every margin grew about 1.7 times from
+-40 C to 125 C. At 1.62 V the PMOS sources sat 131 mV to 135 mV above saturation cold and 226 mV to 230 mV
+hot, so hot the PMOS cascodes had no room left at 1.20 V out (-100 mV to -40 mV, table below). Forty
+mismatch samples of that design at ff, 1.62 V, 125 C gave the least gain over swing a mean of 84.3 dB and
+a sigma of 1.5 dB on the extracted core, 79.8 dB at mean minus three sigma. A level built from the core
+current, poly resistors and transistors of one type scales in the same way, so a Vgs difference between
+two densities or two lengths of the same device moves with the drop (attempt 1 below).
+
+The replica levels now take their current from a margin core, a copy of the constant-gm core (xmmp1,
+xmmp2, xmmn, xmmnk) on a p-diffusion resistor (xrm, res_generic_pd, W 1 L 20, 3.9 kOhm). Its temperature
+coefficient (1.26e-3/K against 0.51e-3/K for the poly body) makes the margin core's current rise 1.21 times
+from -40 C to 125 C against the core's 1.44 times, at the same 19.3 uA at 27 C. Its process corners
+(15.7%) are close to the poly's (14% to 15%), so the levels keep their place against Vdsat at every res corner.
+The vcpr generator's sink (xmcprsnk) takes its whole current from the margin core and the vcn generator
+half of it (xmcnsrcm beside xmcnsrc), because a flatter N level leaves the amplifier's sinks and steered
+sinks under 50 mV at ff, 1.62 V, 125 C (attempt 4). rcpr is 16.0 kOhm and rcn 11.2 kOhm. The vcpr diode
+and the P replica cascode run at 1 uA/um, which lowers the diode's Vsg and keeps the vcpr sink (xmcprsnk)
+at least 120 mV above saturation. A seed from vbp (xmseed, 1.3 uA) keeps the margin core out of its
+zero-current state, so it starts with the core. The amplifier, the boosters and the drawn core are unchanged.
+
+Margins in mV from ``make margins`` (the six 1.62 V cases), before the margin core / with it, goals in
+parentheses (50 mV for every device hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - PMOS sources (goal 100 cold)
+     - N booster mirror output (100 cold)
+     - N booster sinks (60 cold)
+     - Amplifier sinks (60 cold)
+     - Steered sinks
+     - PMOS cascodes at 1.20 V out (50)
+     - NMOS cascodes at 0.41 V out (50)
+   * - tt, 1.62 V, -40 C
+     - 133 / 152
+     - 111 / 109
+     - 56, 60 / 62, 66
+     - 67 / 73
+     - 71 / 77
+     - 159 / 139
+     - 173 / 166
+   * - ss, 1.62 V, -40 C
+     - 131 / 152
+     - 115 / 114
+     - 55, 59 / 62, 66
+     - 68 / 75
+     - 74 / 81
+     - 170 / 148
+     - 174 / 167
+   * - ff, 1.62 V, -40 C
+     - 135 / 152
+     - 105 / 104
+     - 55, 60 / 60, 65
+     - 65 / 71
+     - 67 / 72
+     - 146 / 129
+     - 169 / 164
+   * - tt, 1.62 V, 125 C
+     - 228 / 187
+     - 237 / 241
+     - 78, 81 / 63, 65
+     - 87 / 71
+     - 78 / 63
+     - -62 / -9
+     - 29 / 46
+   * - ss, 1.62 V, 125 C
+     - 226 / 187
+     - 235 / 239
+     - 78, 80 / 64, 66
+     - 89 / 74
+     - 84 / 70
+     - -40 / 6
+     - 35 / 50
+   * - ff, 1.62 V, 125 C
+     - 230 / 179
+     - 238 / 244
+     - 77, 80 / 58, 61
+     - 83 / 64
+     - 70 / 51
+     - -100 / -23
+     - 19 / 40
+
+Every cold goal is now met, and every device other than the cascodes keeps 50 mV hot. The cascodes at the
+swing ends still miss 50 mV hot, the PMOS cascodes by up to 73 mV (ff) and the NMOS cascodes by up to
+10 mV. At ff, 1.62 V, 125 C the 0.41 V between vdd and 1.21 V out holds the PMOS source's 316 mV (Vdsat
+136 mV) and leaves its cascode 92 mV against a Vdsat of 115 mV. A cascode 50 mV above saturation there
+needs the source level to stay at its cold 235 mV when hot, where the margin core gives 1.34 times that,
+and the cold level is what holds the DC gain under mismatch at -40 C. On the N side the same case leaves a
+window of 6 mV between 50 mV on the sinks and 50 mV on the cascodes. What is left is the cascodes' own
+Vdsat, that is wider cascodes in boota_amp and its layout.
+
+Attempts, each on the extracted core with 30 mismatch samples at the two worst cases (``signoff sim
+signoff/boota.toml swing --corner ff_1v98_125 --at vdd=1.62 --at temp=125 --samples 30 -j 3`` and ``ac``
+with ``--at temp=-40``, then ``tools/mc_sigma.py``), margins from ``make margins``; the intermediate designs
+were netlists of the schematic with the sizes changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Margins hot at 1.62 V (mV)
+     - Least gain over swing, ff, 1.62 V, 125 C
+     - DC gain, ff, 1.62 V, -40 C
+   * - 1: vcpr diode (xmcpr) at a quarter of the replica cascode's density, rcpr 21 kOhm
+     - P sources 207 to 210 (116 to 119 cold), PMOS cascodes -62 to -16
+     - not run
+     - not run
+   * - 2: rcpr and rcn as res_xhigh_po, whose model gives the body -1.47e-3/K
+     - not run (see below)
+     - not run
+     - not run
+   * - 3: margin core on res_generic_nd (W 1 L 33), vcn half from it, rcn 11.2 kOhm, rcpr 16.5 kOhm
+     - PMOS cascodes -25 to 8, NMOS cascodes 40 to 50, steered sinks 42 at ff; N booster sinks 56 cold
+       at ff
+     - mean 87.50 dB, sigma 0.48 dB, 86.05 dB at mean minus 3 sigma
+     - mean 91.53 dB, sigma 0.96 dB, 88.64 dB
+   * - 4: as 3, vcn three quarters from the margin core, rcn 11.9 kOhm, rcpr 16.7 kOhm, vcpr diode and P
+       replica cascode at 1 uA/um
+     - PMOS cascodes -42 to -13, NMOS cascodes 32 to 58; at ff the sinks 49, the steered sinks 34 and the
+       N booster sinks 43
+     - mean 87.46 dB, sigma 0.50 dB, 85.96 dB
+     - mean 92.12 dB, sigma 0.91 dB, 89.40 dB
+   * - 5 (kept): margin core on res_generic_pd (W 1 L 20), vcn half from it, rcn 11.2 kOhm, rcpr 16.0 kOhm
+     - PMOS cascodes -23 to 6, NMOS cascodes 40 to 50; every other device 50 or more
+     - mean 87.71 dB, sigma 0.59 dB, 85.93 dB
+     - mean 92.23 dB, sigma 0.89 dB, 89.56 dB
+
+A variant between 3 and 4, rcpr 17.4 kOhm with vcn three quarters from the margin core and rcn 11.6 kOhm,
+gave 85.68 dB and 89.45 dB at mean minus three sigma (87.30 dB and 92.10 dB mean).
+
+In attempt 1, with rcpr raised to 21 kOhm, the P sources' margin still fell 16 mV cold and 20 mV hot, so the
+hot margin stayed 1.8 times the cold one, and a resistor retuned to the cold level gives the hot room back.
+Attempt 2 was dropped before any amplifier run: an ngspice deck holding one resistor of each type at 10 uA on
+the kit's tt library read the res_xhigh_po at 148.16 mV at -40 C and 147.96 mV at 125 C, against 160.8 mV and
+175.3 mV for res_high_po. The kit builds the res_xhigh_po body as a resistor whose value is an expression of
+its own voltage, and that run shows ngspice applying no temperature coefficient to it, so the simulated level
+would not follow the silicon. The n-diffusion resistor of attempts 3 and 4 moves 10% between the res corners
+against the poly's 14% to 15%, which set the P sources 38 mV apart cold between ss and ff (176 mV and 138 mV)
+and left ss, 1.62 V, 125 C at -25 mV to -42 mV on the PMOS cascodes. The p-diffusion resistor moves 15.7%, and
+the P sources sit at 152 mV at all three cold cases.
+
+With the kept design every locked row run here is met on the extracted core (``signoff sim
+signoff/boota.toml ac swing startup booster noise cmloop --samples 0 -j 3`` at every row's corners, and
+``signoff sim signoff/boota.toml stage settle --corner tt_1v80_27,ss_1v62_m40,ff_1v98_125 --samples 0 -j 3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dc_gain
+     - at least 85 dB
+     - 90.6 dB
+     - ff, 1.62 V, 125 C
+   * - gain_swing
+     - at least 80 dB
+     - 88.0 dB
+     - ff, 1.62 V, 125 C
+   * - ugb
+     - at least 40 MHz
+     - 74.8 MHz
+     - ss_1v62_125
+   * - phase_margin
+     - at least 60 deg
+     - 64.9 deg
+     - ff_1v98_125
+   * - cm_phase_margin
+     - at least 45 deg
+     - 87.8 deg
+     - ss_1v62_m40
+   * - noise
+     - at most 20 nV/rtHz
+     - 17.2 nV/rtHz
+     - ss_1v62_125
+   * - booster_phase_margin
+     - at least 60 deg
+     - 70.3 deg
+     - ff_1v98_125
+   * - startup
+     - at most 10 us
+     - 4.78 us
+     - ff_1v98_m40
+   * - startup_release
+     - at most 1%
+     - 8.8e-5 %
+     - ff_1v98_125
+   * - gain_cold_stretch (stretch)
+     - at least 95 dB
+     - 101.1 dB
+     - ss_1v62_m40
+   * - settling
+     - at most 180 ns
+     - 95.3 ns
+     - ss_1v62_m40 (of the three corners run)
+   * - supply_current
+     - at most 1.6 mA
+     - 0.84 mA
+     - tt_1v80_27
+   * - function_typical
+     - at most 0.05%
+     - 0.0082%
+     - tt_1v80_27
+   * - function
+     - at most 0.05%
+     - 0.013%
+     - ff_1v98_125 (of the three corners run)

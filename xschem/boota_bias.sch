@@ -11,7 +11,7 @@ T {constant-gm core} 780 -60 0 0 0.3 0.3 {}
 T {margin core} 1280 -60 0 0 0.3 0.3 {}
 T {copy of the core on a p-diffusion
 resistor: its current rises 1.2 times
-from -40 C to 125 C, the core's 1.45
+from -40 C to 125 C, the core's 1.44
 times, and it feeds the replica levels} 1290 140 0 1 0.2 0.2 {}
 T {p diffusion, 3.9 kOhm: a larger
 temperature coefficient than the
