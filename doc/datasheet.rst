@@ -255,27 +255,27 @@ with them low:
    * - DC gain at 1.62 V and 1.98 V, -40 C and 125 C
      - at least 85
      - dB
-     - 96.2
-     - 100.1
-     - 91.4
+     - 95.7
+     - 99.6
+     - 90.6
    * - Least gain over the 1.4 Vpp swing at 1.62 V, -40 C and 125 C
      - at least 80
      - dB
-     - 90.5
-     - 94.9
-     - 84.6
+     - 93.1
+     - 97.0
+     - 88.0
    * - DC gain at 1.62 V, -40 C and 125 C, 10 mismatch samples each
      - at least 85
      - dB
-     - 92.0
-     - 95.9
-     - 87.3
+     - 95.0
+     - 99.0
+     - 89.8
    * - Least gain over swing at 1.62 V, -40 C and 125 C, 10 mismatch samples each
      - at least 80
      - dB
-     - 88.2
-     - 92.7
-     - 82.3
+     - 92.2
+     - 96.2
+     - 87.2
 
 The other rows run at the five corners:
 
@@ -293,65 +293,65 @@ The other rows run at the five corners:
    * - Unity-gain frequency
      - at least 40
      - MHz
-     - 98.9
-     - 78.6
-     - 74.9
-     - 129.0
-     - 122.5
+     - 98.8
+     - 78.8
+     - 74.8
+     - 129.2
+     - 122.0
    * - Phase margin
      - at least 60
      - deg
      - 66.4
-     - 67.6
-     - 68.9
-     - 65.3
-     - 65.4
+     - 68.2
+     - 68.5
+     - 65.5
+     - 64.9
    * - Common-mode loop phase margin
      - at least 45
      - deg
-     - 88.4
-     - 87.6
-     - 88.4
+     - 88.5
+     - 87.8
      - 88.2
-     - 88.3
+     - 88.4
+     - 88.1
    * - Least booster loop phase margin
      - at least 60
      - deg
-     - 71.8
-     - 73.3
-     - 72.5
-     - 72.8
+     - 70.3
      - 71.4
+     - 71.1
+     - 71.2
+     - 70.3
    * - Settling of a 1 Vpp step to 0.01%
      - at most 180
      - ns
-     - 74.4
-     - 95.4
-     - 93.0
-     - 59.4
-     - 59.5
+     - 74.5
+     - 95.3
+     - 93.5
+     - 59.1
+     - 59.3
    * - Input-referred noise at 1 MHz
      - at most 20
      - nV/rtHz
      - 14.3
      - 13.4
      - 17.2
-     - 12.4
+     - 12.5
      - 15.7
    * - Residue gain error of the clocked stage
      - at most 0.05
      - %
-     - 0.0081
-     - 0.0068
+     - 0.0082
+     - 0.0065
      - 0.0078
      - 0.012
-     - 0.012
+     - 0.013
    * - Start-up after a supply ramp
      - at most 10
      - us
-     - 4.74
-     - 4.44
-     - 4.64
+     - 4.75
+     - 4.52
+     - 4.70
      - 4.78
      - 4.73
    * - Start-up leg current once started
@@ -359,30 +359,31 @@ The other rows run at the five corners:
      - %
      - 4.7e-07
      - 7.5e-10
-     - 5e-05
+     - 5.0e-05
      - 2.5e-09
      - 8.8e-05
    * - Model against transistors, 0.01% settling
      - at most 15
      - %
-     - 0.163
-     - 0.485
-     - 0.440
-     - 0.429
-     - 0.474
+     - 0.160
+     - 0.556
+     - 0.923
+     - 0.172
+     - 0.082
    * - Model's own 0.01% settling
      - at most 180
      - ns
-     - 74.3
-     - 94.9
+     - 74.4
+     - 94.8
      - 92.6
-     - 59.1
-     - 59.2
+     - 59.0
+     - 59.3
 
-At tt_1v80_27 alone, the clocked stage draws 0.806 mA from vdd (limit 1.6 mA), including the bias, the
-boosters, the CMFB and the sequencer, and its residue gain error is 0.0081% (limit 0.05%). Over 30 mismatch
-samples at tt_1v80_27 the input-referred offset has a sigma of 0.97 mV (stretch goal 2 mV, untrimmed), and
-the DC gain at ss_1v62_m40 is 100.1 dB (stretch goal 95 dB).
+At tt_1v80_27 alone, the clocked stage draws 0.843 mA from vdd (limit 1.6 mA), including the bias, the
+boosters, the CMFB and the sequencer, and its residue gain error is 0.0082% (limit 0.05%). Over 30 mismatch
+samples at tt_1v80_27 the input-referred offset has a sigma of 1.23 mV (stretch goal 2 mV, untrimmed; 0.996 mV
+over the 100 samples of ``make mc``, whose first 30 are these), and the DC gain at ss_1v62_m40 is 101.1 dB
+(stretch goal 95 dB).
 
 The sequencer's rows are met in the same run: its testbench reports 0 failures and its reset test 0 unknown
 outputs (Icarus, RTL and gate-level netlist), and its stock flow ends with 0 routing and design-rule
@@ -443,22 +444,21 @@ corner. Nothing in the model is tuned by hand.
      - interval of the vout updates between events; 0 updates vout at events only
 
 The input offset comes from mismatch, which the fitted decks leave out, so it is set by the user and is zero
-by default. Each parameter file gives its sigma as offset_sigma_mv: 1.15 mV, from 100 mismatch samples of
-the offset bench at tt_1v80_27 (``make mc``), at every corner. A parameter file holds one ``name = number``
+by default. Each parameter file gives its sigma as offset_sigma_mv: 0.996 mV, from 100 mismatch samples of
+the offset bench on the extracted core at tt_1v80_27 (``make mc``, model/offset_sigma.txt), at every corner. A parameter file holds one ``name = number``
 per line, and the model stops on any line that holds more.
 
 The model's 0.01% settling time in the settle stage agrees with the transistors' within 0.5% at every
-corner (row model_agreement, limit 15%). Step by step, over the four steps of the settle stage, it agrees
-within 1.5% (row model_step_agreement, the project's own, limit 2%: 1.34% at tt_1v80_27, 0.49% at
-ss_1v62_m40, 0.60% at ss_1v62_125, 0.97% at ff_1v98_m40 and 1.48% at ff_1v98_125, from ``make model-check``
-at each corner). Row model_params_current, also the project's own, holds the committed parameter files
+corner (row model_agreement, limit 15%; 0.08% to 0.92%). Step by step, over the four steps of the settle
+stage, it agrees within 1.7% (row model_step_agreement, the project's own, limit 2%: 1.25% at tt_1v80_27,
+0.56% at ss_1v62_m40, 0.92% at ss_1v62_125, 0.94% at ff_1v98_m40 and 1.64% at ff_1v98_125). Row model_params_current, also the project's own, holds the committed parameter files
 within 0.1% of the model bench's own fit at each corner, so that they cannot go stale.
 
 ``make records`` runs the model over 8192 input levels from -0.35 V to 0.35 V at each corner (figure 7),
-with no input offset and at plus and minus three sigma (3.45 mV). With no offset the residue gain error is
--0.004% to -0.007% and the worst transfer error 0.16 to 0.31 LSB of 13 bits over the 1.4 Vpp output
+with no input offset and at plus and minus three sigma (2.99 mV). With no offset the residue gain error is
+-0.003% to -0.009% and the worst transfer error 0.14 to 0.36 LSB of 13 bits over the 1.4 Vpp output
 (doc/records.csv). At plus and minus three sigma the output moves by the offset over the feedback factor,
-76 to 82 LSB, and the worst error after gain and offset stays within 0.02 LSB (doc/records_offset.csv). The
+66 to 71 LSB, and the worst error after gain and offset stays within 0.011 LSB (doc/records_offset.csv). The
 model leaves out the switches' charge injection and resistance, the common-mode loop and noise, so the
 transistor stage's gain error (row function) is about twice the model's.
 

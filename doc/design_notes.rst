@@ -1484,3 +1484,20 @@ signoff/boota.toml ac swing startup booster noise cmloop --samples 0 -j 3`` at e
      - at most 0.05%
      - 0.013%
      - ff_1v98_125 (of the three corners run)
+
+Model refitted on the margin core
+---------------------------------
+
+With the margin core in place, ``make model-check`` at each of the five corners first met every row of the
+model bench but model_params_current, which read the new fit 0.96% (tt_1v80_27), 10.3% (ss_1v62_m40), 21.2%
+(ss_1v62_125), 5.6% (ff_1v98_m40) and 16.0% (ff_1v98_125) away from the committed files, so the row catches a
+changed circuit. The offset bench then ran over 100 samples at tt_1v80_27 on the extracted core (the offset
+line of ``make mc``): sigma 0.996 mV, offsets from -2.42 mV to 3.78 mV, output common mode sigma 9.9 mV. Its
+first 30 samples, the CI's, give 1.23 mV. model/offset_sigma.txt now holds 0.996 mV, and a second ``make
+model-check`` at every corner wrote the parameter files, with model_params_current at 0% against the first
+refit and model_step_agreement at 0.56% to 1.64%.
+
+``make records`` on them gave a residue gain error of -0.0034% (ss_1v62_m40) to -0.0086% (ff_1v98_125) and a
+worst error of 0.14 LSB to 0.36 LSB with no offset. At plus and minus 2.99 mV the output offset is 65.7 LSB
+to 70.6 LSB and the worst error after gain and offset stays within 0.011 LSB. The CPU cost of ``make
+model-check`` was 155 s to 203 s a corner with the five corners and the offset run sharing the 8 cores.

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by working concrete cases through it. The table keeps each failing case, its
+The plan was reviewed twice by working concrete cases through it, and the landed IP and the power-down
+plan a third time (R27 to R35, P1 to P6). The table keeps each failing case, its
 severity, the fix and the test or run that covers it. A case whose cover is not built yet says so.
 
 .. list-table::
@@ -208,3 +209,111 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        cores), the model bench's cost alone (111 s to 187 s of CPU a corner), and
        one extracted ac run (11.7 s CPU) and one extracted settle run (134 s CPU) timed alone.
      - README; the CI run of the drawn core.
+   * - R27
+     - The drawn core leaves each booster output and its cascode gate, and cmfb_out and cmfb_in, as separate
+       pins that only spice/boota.spice joins, so a placed GDS has floating cascode and steered-sink gates.
+     - serious
+     - The datasheet's port table of boota_core lists every pin with its layer and place, and the five joins
+       that boota makes, and says that an integrator must make them. Joining them in metal waits for boota
+       to be drawn as a whole.
+     - The datasheet (Ports of boota_core). The drawn boota and its LVS against spice/boota.spice are not
+       built yet.
+   * - R28
+     - The least gain over swing at ff, 1.62 V, 125 C falls to 79.8 dB at mean minus three sigma on the
+       extracted core, since every replica margin grows 1.6 times from cold to hot and leaves the hot PMOS
+       cascodes out of saturation at 1.20 V out.
+     - serious
+     - The replica levels take their current from a margin core on a p-diffusion resistor, whose current
+       rises 1.21 times from -40 C to 125 C against the constant-gm core's 1.44 times. MARGIN_RESULT
+     - ``make mc-gain`` (100 samples at each worst case, 30 at the other five, on the extracted core), before
+       and after in the design notes; ``make margins``. The hot cascodes' 50 mV goal stays in
+       signoff/pending (headroom_goals) with its best figures and the attempts recorded.
+   * - R29
+     - .ci/run installs pytest and numpy only, so the plot tests fail on a machine without matplotlib.
+     - serious
+     - .ci/run makes a venv of its own in build/venv and installs pytest, NumPy and Matplotlib there at
+       fixed versions, and checks KLayout's module in $PYTHON_EXE.
+     - The unit tests in a fresh venv after only .ci/run's install lines, and the whole .ci/run in a fresh
+       clone with a fresh venv and an empty HOME (README, CI time).
+   * - R30
+     - The model's offset comes from a deck without mismatch, so every parameter file holds zero.
+     - serious
+     - The offset is set by the user (module parameter OFFSET_MV or plusarg +boota_model_offset_mv); each
+       parameter file carries the offset bench's sigma from make mc, and make records runs at zero and at
+       plus and minus three sigma.
+     - An Icarus case in which plus and minus 1 mV move the settled output by plus and minus 3 mV
+       (tests/test_model_icarus.py); doc/records_offset.csv.
+   * - R31
+     - A decimal comma in a parameter file is read as a smaller number and make records exits 0.
+     - serious
+     - The SystemVerilog and Python readers refuse any text after the number, unknown names and repeated
+       names.
+     - tests/cases/model_decimal_comma.txt, which must fail with "unreadable line" naming the file and line,
+       in both readers.
+   * - R32
+     - The locked 15% agreement row passes a model without its doublet, second pole or slew.
+     - moderate
+     - A row of the project's own, model_step_agreement, holds every step of the settle stage to 2%; the
+       comparison is a tested function; the doublet, the second pole, the input capacitance and the source
+       resistance have known-answer Icarus cases.
+     - Row model_step_agreement in signoff/boota.toml (STEP_RESULT); tests/test_model_bench.py and
+       tests/test_model_icarus.py.
+   * - R33
+     - make records and the sequencer testbench can read parameters of an older circuit.
+     - moderate
+     - The model bench prints the largest relative difference between its fit and model/params/CORNER.txt.
+     - Row model_params_current in signoff/boota.toml, at most 0.1% (PARAMS_RESULT).
+   * - R34
+     - The README has no installation steps or CPU times, make sim keeps one corner's results, make extract
+       prints no LVS verdict, and a wrong corner is found only after the build.
+     - moderate
+     - README sections Installation and Use with the tools' versions and each target's CPU time; make sim
+       keeps build/signoff/sim_CORNER with summary.txt; make extract prints netgen's verdict; CORNER and VIEW
+       are checked when the Makefile is read.
+     - ``make sim CORNER=ss_1v62_m4``, ``make extract VIEW=schematic`` and ``make model-check CORNER=ff`` stop
+       with exit 2 before building; the README was not followed step by step on a fresh machine.
+   * - R35
+     - The bias_resistor_narrow fault's comment says the currents fall to a quarter; its run shows about 40%.
+     - minor
+     - The comment quotes the run's fitted slew (26.7 V/us against 66.3 V/us).
+     - tests/faults/bias_resistor_narrow.patch, read against the run in the design notes (Planted faults).
+   * - P1
+     - Hold applied in reset would clamp the outputs in every open-loop testbench and in the settle run.
+     - serious
+     - hold follows pd and a low bias_ok only, and rst_n keeps its meaning.
+     - Not built yet: the power-down stands in signoff/pending (pd_current, pd_current_typical, wakeup).
+       Every locked row is to be rerun unchanged once it is added.
+   * - P2
+     - A preset with the CMFB node at vbn leaves the source imbalance in the output hold switches, so the
+       outputs sit off vcm and the common-mode tail outlasts the 5 us wake-up.
+     - serious
+     - The cascode gates are pulled off while hold is high, and the phase counter is held in the sampling
+       slot until hold falls.
+     - Not built yet. The stage bench is to print the first period's output common mode after ready against
+       its settled value, and one run at ss_1v62_m40 with a 3 sigma common-mode offset is to be recorded.
+   * - P3
+     - bias_ok rises at 4% to 10% of the design current, and pulling the sense node low in power-down would
+       draw five times the typical budget through its pull-up, whose ss model fails ngspice's model check.
+     - moderate
+     - bias_ok is the start-up's release, the hold count covers the bias settling to 1%, series switches
+       open the start-up transistors, and the pull-up takes a geometry whose model passes.
+     - Not built yet. The stage bench is to print the core current at the release of hold against its final
+       value.
+   * - P4
+     - A separate wake bench and a fitted wake time would add 64 to 102 CPU minutes to CI.
+     - moderate
+     - The stage bench starts in power-down and carries the wake-up; the model takes its wake time from a
+       short bias restart without a clock.
+     - Not built yet. The CI time in the README is to stay under 150 CPU minutes.
+   * - P5
+     - A thick-oxide tail cascode protects nothing, and an isolating pass device would need a gate above vdd.
+     - moderate
+     - Only the pair is thick oxide. The candidates, a native nfet_05v0_nvt pair and a nfet_g5v0d10v5 pair,
+       were characterised (``make pairs``); the native pair is recommended.
+     - The candidates' table in the design notes. The stress bench waits for the 3.3 V input stage.
+   * - P6
+     - Power-up without rst_n could start with ready high, since a synchronised bias_ok clears nothing for
+       two clocks.
+     - minor
+     - A low bias_ok clears the sequencer asynchronously, like pd.
+     - Not built yet. A power-up case without rst_n is to be added to the Icarus testbench.
