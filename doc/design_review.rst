@@ -256,13 +256,13 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
      - A row of the project's own, model_step_agreement, holds every step of the settle stage to 2%; the
        comparison is a tested function; the doublet, the second pole, the input capacitance and the source
        resistance have known-answer Icarus cases.
-     - Row model_step_agreement in signoff/boota.toml (STEP_RESULT); tests/test_model_bench.py and
+     - Row model_step_agreement in signoff/boota.toml (0.56% to 1.64% over the five corners in CI); tests/test_model_bench.py and
        tests/test_model_icarus.py.
    * - R33
      - make records and the sequencer testbench can read parameters of an older circuit.
      - moderate
      - The model bench prints the largest relative difference between its fit and model/params/CORNER.txt.
-     - Row model_params_current in signoff/boota.toml, at most 0.1% (PARAMS_RESULT).
+     - Row model_params_current in signoff/boota.toml, at most 0.1% (0% at every corner in CI; 0.96% to 21% against the files of the circuit before the margin core).
    * - R34
      - The README has no installation steps or CPU times, make sim keeps one corner's results, make extract
        prints no LVS verdict, and a wrong corner is found only after the build.

@@ -46,31 +46,50 @@ view.
 
 | Row | Limit | Extracted | Schematic | Where (extracted) |
 |---|---|---|---|---|
-| dc_gain | at least 85 dB | 91.4 dB | 91.4 dB | ff, 1.62 V, -40 C |
-| gain_swing | at least 80 dB | 84.6 dB | 84.2 dB | ff, 1.62 V, 125 C |
-| ugb | at least 40 MHz | 74.9 MHz | 77.1 MHz | ss_1v62_125 |
-| phase_margin | at least 60 deg | 65.3 deg | 70.8 deg | ff_1v98_m40 |
-| cm_phase_margin | at least 45 deg | 87.6 deg | 86.5 deg | ss_1v62_m40 |
-| settling | at most 180 ns | 95.4 ns | 92.4 ns | ss_1v62_m40 |
+| dc_gain | at least 85 dB | 90.6 dB | 90.6 dB | ff, 1.62 V, 125 C |
+| gain_swing | at least 80 dB | 88.0 dB | 87.9 dB | ff, 1.62 V, 125 C |
+| ugb | at least 40 MHz | 74.8 MHz | 77.0 MHz | ss_1v62_125 |
+| phase_margin | at least 60 deg | 64.9 deg | 70.9 deg | ff_1v98_125 |
+| cm_phase_margin | at least 45 deg | 87.8 deg | 86.6 deg | ss_1v62_m40 |
+| settling | at most 180 ns | 95.3 ns | 92.3 ns | ss_1v62_m40 |
 | noise | at most 20 nV/rtHz | 17.2 nV/rtHz | 17.2 nV/rtHz | ss_1v62_125 |
-| supply_current | at most 1.6 mA | 0.81 mA | 0.81 mA | tt_1v80_27 only |
-| function_typical | at most 0.05% | 0.0081% | 0.0077% | tt_1v80_27 only |
-| function | at most 0.05% | 0.012% | 0.011% | ff_1v98_125 |
-| booster_phase_margin | at least 60 deg | 71.4 deg | 74.3 deg | ff_1v98_125 |
+| supply_current | at most 1.6 mA | 0.84 mA | 0.84 mA | tt_1v80_27 only |
+| function_typical | at most 0.05% | 0.0082% | 0.0078% | tt_1v80_27 only |
+| function | at most 0.05% | 0.013% | 0.013% | ff_1v98_125 |
+| booster_phase_margin | at least 60 deg | 70.3 deg | 73.8 deg | ff_1v98_125 |
 | startup | at most 10 us | 4.78 us | 4.85 us | ff_1v98_m40 |
 | startup_release | at most 1% | 8.8e-5 % | 8.8e-5 % | ff_1v98_125 |
-| dc_gain_mismatch | at least 85 dB | 87.3 dB | 89.2 dB | ff, 1.62 V, -40 C, of 60 samples |
-| gain_swing_mismatch | at least 80 dB | 82.3 dB | 81.0 dB | ff, 1.62 V, 125 C, of 60 samples |
-| offset_sigma (stretch) | at most 2 mV | 0.97 mV | 1.18 mV | tt_1v80_27, 30 samples |
-| gain_cold_stretch (stretch) | at least 95 dB | 100.1 dB | 100.1 dB | ss_1v62_m40 |
-| core_dc_gain (boota_core.toml) | at least 85 dB | 95.1 dB | | ff_1v98_125, the core bench alone |
-| model_agreement | at most 15% | 0.49% | not run | ss_1v62_m40, the model against the extracted core |
-| model_settling (the project's row) | at most 180 ns | 94.9 ns | not run | ss_1v62_m40, the model |
+| dc_gain_mismatch | at least 85 dB | 89.8 dB | 89.6 dB | ff, 1.62 V, 125 C, of 60 samples |
+| gain_swing_mismatch | at least 80 dB | 87.2 dB | 86.4 dB | ff, 1.62 V, 125 C, of 60 samples |
+| offset_sigma (stretch) | at most 2 mV | 1.23 mV | 1.13 mV | tt_1v80_27, 30 samples |
+| gain_cold_stretch (stretch) | at least 95 dB | 101.1 dB | 101.1 dB | ss_1v62_m40 |
+| core_dc_gain (boota_core.toml) | at least 85 dB | 93.6 dB | | ff_1v98_125, the core bench alone |
+| model_agreement | at most 15% | 0.92% | not run | ss_1v62_125, the model against the extracted core |
+| model_settling (the project's row) | at most 180 ns | 94.8 ns | not run | ss_1v62_m40, the model |
+| model_step_agreement (the project's row) | at most 2% | 1.64% | not run | ff_1v98_125, the model against the extracted core, step by step |
+| model_params_current (the project's row) | at most 0.1% | 0% | not run | every corner, the bench's fit against model/params |
 | sequencer_bench | 0 failures | 0 | | Icarus, RTL with the model |
 | sequencer_reset | 0 unknown outputs | 0 | | Icarus, RTL and gate-level netlist |
 | flow_violations | 0 | 0 | | the routed sequencer |
 | flow_setup_slack | at least 0 ns | 17.6 ns | | slow corner, 40 MHz, 5% derate |
 | flow_hold_slack | at least 0 ns | 0.18 ns | | fast corner |
+| pd_current, pd_current_typical, wakeup | at most 5 uA, 0.1 uA, 5 us | not built | | pending: boota has no power-down yet |
+
+model_step_agreement holds each step of the settle stage, model against transistors, to 2%, and
+model_params_current holds the committed model/params files within 0.1% of the model bench's own fit, so
+`make records` and the sequencer testbench never read the parameters of an older circuit.
+
+The gain rows under mismatch are judged at mean minus three sigma of `make mc-gain` (100 samples at each
+row's worst 1.62 V case and 30 at the other five, on the extracted core), since CI's ten samples a case show
+only the middle of the distribution:
+
+| Row | Goal at mean minus 3 sigma | Least over the six 1.62 V cases | Where |
+|---|---|---|---|
+| gain_swing_mismatch | at least 82 dB | 85.5 dB (mean 87.7 dB, sigma 0.71 dB, worst sample 84.3 dB) | ff, 1.62 V, 125 C, 100 samples |
+| dc_gain_mismatch | at least 88 dB | 88.9 dB (mean 90.6 dB, sigma 0.54 dB, worst sample 89.4 dB) | ff, 1.62 V, 125 C, 30 samples |
+
+Before the margin core the same run gave 79.6 dB and 87.6 dB (design notes, "Gain rows at 3 sigma of
+mismatch").
 
 The mismatch samples of the layout are other draws than the schematic's, since each extracted finger draws
 its own mismatch, so those two columns differ by more than the wiring. signoff/boota_core.toml holds the
@@ -78,20 +97,11 @@ drawn core to zero DRC errors (met), an LVS match (85 devices and 27 ports match
 fault (caught by LVS).
 
 signoff/boota.toml also plants three faults, each caught: the bias start-up's kick node labelled vss
-(row startup), the bias resistor at the kit's narrowest width, which quarters the bias currents (row
-model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer (row
-sequencer_bench).
+(row startup), the bias resistor at the kit's narrowest width, which brings the bias currents to about 40%
+(row model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer
+(row sequencer_bench).
 
-That CI run took 23 minutes 46 seconds of wall time and 136.0 minutes of user CPU time on 8 cores, and its
-three faults' reruns 6.3 minutes of the wall time (the run before it, on the same figures, 20 minutes 3 seconds
-and 115.5 minutes). The model bench costs 111 s to 187 s of CPU a corner
-(`make model-check` at each corner, timed alone). Run alone on the extracted core at ss_1v62_m40, one ac run took 11.7 s of CPU and one settle
-run 134 s (an earlier CI run's own decks of benches ac and settle at that corner, rerun one at a time with
-`ngspice -b` under signoff's .spiceinit). The schematic column comes from a run of 5 minutes 45 seconds of
-wall time and 43.8 minutes of CPU time on the previous revision of the benches, before the servos, the
-stage capacitors and the stage switches moved into shared subcircuit files; that move left every figure
-unchanged at tt_1v80_27 (ac, swing, cmloop, booster, noise, offset, stage and the core bench, compared
-digit for digit) and at ss_1v62_m40 (margins and switches).
+CI_TIME_TEXT
 
 ## Ports of boota
 
