@@ -1153,3 +1153,94 @@ signoff/boota.toml ac swing startup booster noise cmloop --samples 0 -j 3`` at e
      - at most 0.05%
      - 0.013%
      - ff_1v98_125 (of the three corners run)
+
+``make mc-gain MC_JOBS=3`` (tools/mc_sigma.py on the extracted core) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and case
+     - Samples
+     - Mean
+     - Sigma
+     - Mean minus 3 sigma
+     - Least
+   * - gain_swing_mismatch, ff, 1.62 V, 125 C
+     - 100
+     - 87.66 dB
+     - 0.71 dB
+     - 85.54 dB
+     - 84.32 dB
+   * - gain_swing_mismatch, ff, 1.62 V, -40 C
+     - 30
+     - 91.76 dB
+     - 0.87 dB
+     - 89.15 dB
+     - 89.34 dB
+   * - gain_swing_mismatch, ss, 1.62 V, -40 C
+     - 30
+     - 100.43 dB
+     - 0.89 dB
+     - 97.75 dB
+     - 97.97 dB
+   * - gain_swing_mismatch, ss, 1.62 V, 125 C
+     - 30
+     - 96.75 dB
+     - 0.65 dB
+     - 94.81 dB
+     - 94.83 dB
+   * - gain_swing_mismatch, tt, 1.62 V, -40 C
+     - 30
+     - 96.50 dB
+     - 0.89 dB
+     - 93.84 dB
+     - 94.02 dB
+   * - gain_swing_mismatch, tt, 1.62 V, 125 C
+     - 30
+     - 92.79 dB
+     - 0.66 dB
+     - 90.81 dB
+     - 90.80 dB
+   * - dc_gain_mismatch, ff, 1.62 V, -40 C
+     - 100
+     - 92.17 dB
+     - 0.93 dB
+     - 89.39 dB
+     - 89.48 dB
+   * - dc_gain_mismatch, ff, 1.62 V, 125 C
+     - 30
+     - 90.55 dB
+     - 0.54 dB
+     - 88.95 dB
+     - 89.42 dB
+   * - dc_gain_mismatch, ss, 1.62 V, -40 C
+     - 30
+     - 101.04 dB
+     - 0.93 dB
+     - 98.26 dB
+     - 98.50 dB
+   * - dc_gain_mismatch, ss, 1.62 V, 125 C
+     - 30
+     - 99.54 dB
+     - 0.52 dB
+     - 97.98 dB
+     - 98.35 dB
+   * - dc_gain_mismatch, tt, 1.62 V, -40 C
+     - 30
+     - 97.02 dB
+     - 0.92 dB
+     - 94.27 dB
+     - 94.48 dB
+   * - dc_gain_mismatch, tt, 1.62 V, 125 C
+     - 30
+     - 95.65 dB
+     - 0.52 dB
+     - 94.10 dB
+     - 94.49 dB
+
+Every 1.62 V case meets the goals of 82 dB (least gain over swing) and 88 dB (DC gain) at mean minus three
+sigma. The run took 68 minutes of wall time on 3 cores. signoff draws sample k with seed k, so samples 1 to 10
+of these runs are the draws of the rows dc_gain_mismatch and gain_swing_mismatch as CI runs them; their worst
+are 89.8 dB (dc_gain_mismatch, limit 85 dB) and 87.2 dB (gain_swing_mismatch, limit 80 dB), both at ff,
+1.62 V, 125 C. ``signoff sim signoff/boota.toml ac swing -j 3`` itself was not run separately, nor were
+``make margins`` at 1.98 V, the planted faults of signoff/boota.toml on the new bias or a full ``signoff run``.
