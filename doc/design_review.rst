@@ -224,7 +224,8 @@ severity, the fix and the test or run that covers it. A case whose cover is not 
        cascodes out of saturation at 1.20 V out.
      - serious
      - The replica levels take their current from a margin core on a p-diffusion resistor, whose current
-       rises 1.21 times from -40 C to 125 C against the constant-gm core's 1.44 times. MARGIN_RESULT
+       rises 1.21 times from -40 C to 125 C against the constant-gm core's 1.44 times. Mean minus three sigma is now 85.5 dB
+       (swing) and 88.9 dB (DC gain) at the least of the six 1.62 V cases, against 79.6 dB and 87.6 dB before.
      - ``make mc-gain`` (100 samples at each worst case, 30 at the other five, on the extracted core), before
        and after in the design notes; ``make margins``. The hot cascodes' 50 mV goal stays in
        signoff/pending (headroom_goals) with its best figures and the attempts recorded.
