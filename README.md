@@ -186,15 +186,16 @@ extracted core, with boota_bias and boota_sequencer as netlists.
 | `make layout` | the drawn core, build/layout/boota_core.gds | 3.9 s |
 | `make sim CORNER=ss_1v62_m40` | ac, swing, settle and noise at one corner without mismatch, on the extracted core (`VIEW=--schematic` runs the leaves' netlists instead), kept in build/signoff/sim_CORNER (sim_CORNER_schematic for the schematic) with the printed figures in summary.txt and signoff's spec/table.md and spec/values.csv | 201 s at tt_1v80_27, 236 s at ss_1v62_m40 |
 | `make extract` | LVS and extraction of the core with netgen's verdict printed, then make sim at CORNER | 206 s at tt_1v80_27, of which 4.6 s is the extraction |
-| `make mc` | offset over 100 samples at tt_1v80_27, then make mc-gain | not measured yet |
-| `make mc-gain` | the two gain rows at 3 sigma of mismatch, about 500 ngspice runs | not measured yet |
+| `make mc` | offset over 100 samples at tt_1v80_27, then make mc-gain | 4.4 min for the offset at 3 cores, then make mc-gain |
+| `make mc-gain` | the two gain rows at 3 sigma of mismatch, 500 mismatch samples | 199 min at MC_JOBS=3 (68 min of wall time, on a machine shared with other runs) |
 | `make model-check CORNER=ss_1v62_m40` | the model bench at one corner, writing model/params/CORNER.txt | 139 s at tt_1v80_27 (its signoff command alone); 111 s to 187 s over the corners |
 | `make records` | the model over the whole code range at every corner, doc/records.csv | 21 s |
 | `make logic` | the sequencer's testbench and reset test in Icarus | 0.9 s |
 | `make flow` | the sequencer through the stock OpenROAD flow (`PERIOD=12.5` for 80 MHz) | 64 s |
-| `make plots` | the datasheet's plots in doc/plots, from signoff sim runs | not timed |
+| `make plots` | the datasheet's plots in doc/plots, from signoff sim runs | 31.5 min (31 min of wall time, on a machine shared with other runs) |
 | `make layout-plot` | the drawn core rendered to doc/boota_core_layout.png with KLayout's Python ($PYTHON_EXE) | 0.3 s |
 | `make margins`, `make switches`, `make placement`, `make cmcheck` | the project's own decks in bench/project.toml | not timed |
+| `make pairs` | the 3.3 V input pair candidates beside the product's pair, at ss_1v62_m40 and ff_1v62_125 | 51 s |
 | `make unit` | the project's pytest tests | 6.1 s |
 | `make test` | make unit, then `signoff run` on each configuration | 136 min on 8 cores (23 min 46 s of wall time), from the CI run under Results |
 
@@ -208,8 +209,8 @@ minus three sigma of each case to build/mc_gain.txt.
 
 The decks of bench/project.toml hold no row of the specification. They give the headroom against the
 architecture's goals at the six 1.62 V cases (margins), the switch on-resistance at ss_1v62_m40 (switches),
-the booster placement and the start-up crossing (placement), and the clocked common-mode runs (cmcheck).
-Their results are in doc/design_notes.rst.
+the booster placement and the start-up crossing (placement), the clocked common-mode runs (cmcheck) and the
+3.3 V input pair candidates (pairs). Their results are in doc/design_notes.rst.
 
 ## The drawn core
 
