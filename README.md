@@ -101,7 +101,14 @@ signoff/boota.toml also plants three faults, each caught: the bias start-up's ki
 (row model_settling, through the model's fitted slew and poles), and ph2 one clock early in the sequencer
 (row sequencer_bench).
 
-CI_TIME_TEXT
+That CI run took 21 minutes 43 seconds of wall time and 115.7 minutes of user CPU time (118.0 with system
+time) on 8 cores, with nothing else running, and its three faults' reruns 6.8 minutes of the wall time. An
+earlier CI run of the same commit's circuits, made while other runs shared the machine, wrote the same
+values.csv in 42 minutes 42 seconds and 154.7 minutes of user CPU time. The model bench costs 155 s to 203 s
+of CPU a corner (`make model-check` at the five corners side by side). The schematic column comes from
+`signoff sim signoff/boota.toml ac swing settle noise stage booster startup cmloop offset --schematic -j 5`
+on this revision, 10 minutes 18 seconds of wall time and 51.1 minutes of CPU time on a machine shared with
+other runs; its row wakeup prints no figure, as in CI, since the power-down is not built.
 
 ## Ports of boota
 
@@ -197,7 +204,7 @@ extracted core, with boota_bias and boota_sequencer as netlists.
 | `make margins`, `make switches`, `make placement`, `make cmcheck` | the project's own decks in bench/project.toml | not timed |
 | `make pairs` | the 3.3 V input pair candidates beside the product's pair, at ss_1v62_m40 and ff_1v62_125 | 51 s |
 | `make unit` | the project's pytest tests | 6.1 s |
-| `make test` | make unit, then `signoff run` on each configuration | 136 min on 8 cores (23 min 46 s of wall time), from the CI run under Results |
+| `make test` | make unit, then `signoff run` on each configuration | 118 min on 8 cores (21 min 43 s of wall time), from the CI run under Results |
 
 Every row of make sim, and of `signoff run signoff/boota.toml`, reads "met on the schematic" although the
 core in those runs is the extracted netlist, because boota_bias and boota_sequencer have no layout and
