@@ -103,7 +103,8 @@ signoff/boota.toml also plants three faults, each caught: the bias start-up's ki
 
 That CI run took 21 minutes 43 seconds of wall time and 115.7 minutes of user CPU time (118.0 with system
 time) on 8 cores, with nothing else running, and its three faults' reruns 6.8 minutes of the wall time. An
-earlier CI run of the same commit's circuits, made while other runs shared the machine, wrote the same
+earlier CI run of the same circuits and benches, on a commit before the last documents, made while other
+runs shared the machine, wrote the same
 values.csv in 42 minutes 42 seconds and 154.7 minutes of user CPU time. The model bench costs 155 s to 203 s
 of CPU a corner (`make model-check` at the five corners side by side). The schematic column comes from
 `signoff sim signoff/boota.toml ac swing settle noise stage booster startup cmloop offset --schematic -j 5`
