@@ -8,8 +8,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_fit import NUMBER, FitError, echoed  # noqa: E402
+
 SAMPLE = re.compile(r"^(?P<case>.+) sample (?P<index>\d+)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class SigmaError(Exception):
@@ -18,7 +20,7 @@ class SigmaError(Exception):
 
 def number(text, where):
     text = text.strip()
-    if not NUMBER.match(text):
+    if not NUMBER.fullmatch(text):
         raise SigmaError(f"{where}: '{text}' is not a number")
     return float(text)
 
@@ -60,17 +62,13 @@ def run_folder(case, index):
 
 
 def logged(log, name):
-    """The last value printed as 'name = number' in an ngspice log."""
+    """The value printed as 'name = number' in an ngspice log."""
     if not log.is_file():
         raise SigmaError(f"{log} is missing")
-    found = None
-    for text in log.read_text(errors="replace").splitlines():
-        parts = text.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            found = number(parts[1], str(log))
-    if found is None:
-        raise SigmaError(f"{log} prints no {name}")
-    return found
+    try:
+        return echoed(log.read_text(errors="replace"), name, str(log))
+    except FitError as error:
+        raise SigmaError(str(error)) from None
 
 
 def case_name(case):
